@@ -1,0 +1,50 @@
+CELLS := unit_cap cap_array guard_ring nwell_guard_ring
+CONFIGS := primitives sar_adc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory'
+LIBRARY := $(wildcard lib/matched/*.tcl)
+PYTHON_EXE ?= python3
+
+.PHONY: all layouts netlists unit test pictures clean
+
+all: layouts netlists
+
+layouts: $(CELLS:%=build/mag/%.mag)
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+build/mag/%.mag: layout/%.tcl $(LIBRARY)
+	@mkdir -p build/mag build/log
+	MAGIC_SCRIPT=$< $(MAGIC) lib/run_magic.tcl < /dev/null > build/log/$*.magic.log 2>&1 || { tail -20 build/log/$*.magic.log; exit 1; }
+	@test -s $@
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@
+
+# The unit tests run inside Magic, whose own chatter goes to the log.
+unit: all
+	@mkdir -p build/test
+	@rm -f build/test/result; MAGIC_SCRIPT=tests/all.tcl $(MAGIC) lib/run_magic.tcl < /dev/null > build/test/magic.log 2>&1; \
+	status=$$?; \
+	if [ -f build/test/result ]; then cat build/test/result; else tail -20 build/test/magic.log; fi; \
+	exit $$status
+
+test: unit
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run signoff/$$config.toml || status=1; \
+	done; \
+	exit $$status
+
+# Layout pictures for doc/library.md
+pictures: layouts
+	@mkdir -p build/gds
+	@for cell in $(CELLS); do \
+	    CELL=$$cell MAGIC_SCRIPT=doc/write_gds.tcl $(MAGIC) lib/run_magic.tcl < /dev/null > build/log/$$cell.gds.log 2>&1 || exit 1; \
+	    $(PYTHON_EXE) doc/render_layout.py build/gds/$$cell.gds doc/$$cell.png 640 || exit 1; \
+	done
+
+clean:
+	rm -rf build

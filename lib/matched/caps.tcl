@@ -1,0 +1,401 @@
+namespace eval matched {
+    variable mim_least 2.0
+    variable mim_most 30.0
+    variable capm_metal3_space 1.36
+    variable tab_width 0.4
+    variable track_width 0.4
+    variable track_space 0.4
+    variable channel_margin 0.5
+    variable bar_width 1.0
+    variable strap_width 0.6
+    variable strap_space 0.5
+    variable via2_size 0.28
+}
+
+# MIM DEVICE
+# Magic's generator always draws at the origin, so each size is drawn once into
+# a scratch cell and placed by flattening an instance of it in place.
+proc matched::mim_cell {width length} {
+    set name [string map {. p} "matched_mim_${width}x${length}"]
+    if {$name in [cellname list allcells]} {
+        return $name
+    }
+    set parent [cellname list self]
+    cellname create $name
+    load $name -silent
+    box values 0 0 0 0
+    set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set parameters w $width
+    dict set parameters l $length
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [sky130::sky130_fd_pr__cap_mim_m3_1_check $parameters]
+    if {$parent ne ""} {
+        load $parent -silent
+    }
+    return $name
+}
+
+# Layer boxes of the drawn device, in um from its origin.
+proc matched::mim_geometry {width length} {
+    set name [mim_cell $width $length]
+    set parent [cellname list self]
+    load $name -silent
+    set geometry [dict create]
+    foreach {key layer} {metal3 metal3 capm mimcap top mimcc via3 via3} {
+        box values -1000000 -1000000 1000000 1000000
+        select clear
+        select area $layer
+        dict set geometry $key [lmap value [select bbox] {um $value}]
+    }
+    select clear
+    load $parent -silent
+    return $geometry
+}
+
+proc matched::place_mim {width length x y} {
+    set name [mim_cell $width $length]
+    box values [iu $x] [iu $y] [iu $x] [iu $y]
+    set instance [getcell $name child 0 0]
+    select cell $instance
+    flatten -doinplace
+    select clear
+}
+
+proc matched::via2_at {x y} {
+    variable via2_size
+    set h [expr {$via2_size / 2.0}]
+    rect via2 [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+}
+
+# UNIT CAPACITOR
+proc matched::unit_cap {args} {
+    variable build_dir
+    variable mim_least
+    variable mim_most
+    set caller matched::unit_cap
+    set o [options $caller [list -name unit_cap -width 3.0 -length 3.0 -dir $build_dir] $args]
+    set name [cell_name $caller [dict get $o -name]]
+    set width [length $caller -width [dict get $o -width] $mim_least $mim_most]
+    set length [length $caller -length [dict get $o -length] $mim_least $mim_most]
+
+    start_cell $name
+    set geometry [mim_geometry $width $length]
+    lassign [dict get $geometry metal3] mx1 my1
+    set dx [expr {-$mx1}]
+    set dy [expr {-$my1}]
+    place_mim $width $length $dx $dy
+
+    lassign [shift [dict get $geometry top] $dx $dy] tx1 ty1 tx2 ty2
+    lassign [shift [dict get $geometry capm] $dx $dy] cx1 cy1 cx2 cy2
+    lassign [shift [dict get $geometry via3] $dx $dy] vx1
+    set ports [list \
+        TOP [list metal4 [list $tx1 $ty1 $tx2 $ty2]] \
+        BOTTOM [list metal3 [list $cx2 $cy1 $vx1 $cy2]]]
+    return [finish_cell $name [dict get $o -dir] $ports]
+}
+
+# GROUP MAP
+proc matched::parse_map {caller map groups off_centroid} {
+    if {[llength $map] == 0} {
+        error "$caller: -map is empty"
+    }
+    set rows {}
+    foreach row $map {
+        set units [split [string map {" " ""} $row] ""]
+        if {[llength $units] == 0} {
+            error "$caller: -map has an empty row"
+        }
+        lappend rows $units
+    }
+    set columns [llength [lindex $rows 0]]
+    set index 0
+    foreach row $rows {
+        incr index
+        if {[llength $row] != $columns} {
+            error "$caller: -map rows are of unequal length (row $index has [llength $row] units, row 1 has $columns)"
+        }
+    }
+
+    set found {}
+    set index 0
+    foreach row $rows {
+        incr index
+        foreach unit $row {
+            if {$unit eq "."} continue
+            if {![regexp {^[A-Z]$} $unit]} {
+                error "$caller: -map row $index holds '$unit', which is neither a group letter A to Z nor a dummy '.'"
+            }
+            if {[llength $groups] && $unit ni $groups} {
+                error "$caller: -map row $index holds group $unit, which is not in -groups {$groups}"
+            }
+            if {$unit ni $found} {
+                lappend found $unit
+            }
+        }
+    }
+    if {[llength $found] == 0} {
+        error "$caller: -map holds no group"
+    }
+    if {[llength $groups] == 0} {
+        set groups [lsort $found]
+    }
+    foreach group $groups {
+        if {![regexp {^[A-Z]$} $group]} {
+            error "$caller: -groups holds '$group', which is not a group letter A to Z"
+        }
+        if {$group ni $found} {
+            error "$caller: group $group of -groups has no unit in -map"
+        }
+    }
+    if {[llength [lsort -unique $groups]] != [llength $groups]} {
+        error "$caller: -groups names a group twice: {$groups}"
+    }
+    foreach group $off_centroid {
+        if {$group ni $groups} {
+            error "$caller: -off_centroid names $group, which is not a group of the map"
+        }
+    }
+    return [list $rows $groups]
+}
+
+# Twice the centroid of each group, in map rows and columns, so that the test
+# stays in integers.
+proc matched::centroids {rows} {
+    set sums [dict create]
+    set r 0
+    foreach row $rows {
+        set c 0
+        foreach unit $row {
+            if {$unit ne "."} {
+                dict update sums $unit sum {
+                    if {![info exists sum]} {set sum {0 0 0}}
+                    lassign $sum n sr sc
+                    set sum [list [incr n] [incr sr $r] [incr sc $c]]
+                }
+            }
+            incr c
+        }
+        incr r
+    }
+    return $sums
+}
+
+proc matched::check_centroid {caller rows groups off_centroid} {
+    set nr [llength $rows]
+    set nc [llength [lindex $rows 0]]
+    set sums [centroids $rows]
+    foreach group $groups {
+        if {$group in $off_centroid} continue
+        lassign [dict get $sums $group] n sr sc
+        if {2 * $sr != $n * ($nr - 1) || 2 * $sc != $n * ($nc - 1)} {
+            set row [format %.3g [expr {double($sr) / $n}]]
+            set column [format %.3g [expr {double($sc) / $n}]]
+            set centre "[format %.3g [expr {($nr - 1) / 2.0}]], [format %.3g [expr {($nc - 1) / 2.0}]]"
+            error "$caller: group $group is not common-centroid (its centroid is at row $row, column $column, the map's centre at $centre); name it in -off_centroid to allow this"
+        }
+    }
+}
+
+# CAPACITOR ARRAY
+proc matched::cap_array {args} {
+    variable build_dir
+    variable mim_least
+    variable mim_most
+    variable capm_metal3_space
+    variable tab_width
+    variable track_width
+    variable track_space
+    variable channel_margin
+    variable bar_width
+    variable strap_width
+    variable strap_space
+    set caller matched::cap_array
+    set o [options $caller [list -name cap_array -map {} -groups {} -off_centroid {} \
+        -width 3.0 -length 3.0 -dir $build_dir] $args]
+    set name [cell_name $caller [dict get $o -name]]
+    set width [length $caller -width [dict get $o -width] $mim_least $mim_most]
+    set length [length $caller -length [dict get $o -length] $mim_least $mim_most]
+    lassign [parse_map $caller [dict get $o -map] [dict get $o -groups] [dict get $o -off_centroid]] rows groups
+    check_centroid $caller $rows $groups [dict get $o -off_centroid]
+
+    start_cell $name
+    set geometry [mim_geometry $width $length]
+
+    # UNIT FRAME
+    # Every box below is taken from the unit's metal3 corner.
+    lassign [dict get $geometry metal3] mx1 my1 mx2 my2
+    set unit_w [expr {$mx2 - $mx1}]
+    set unit_h [expr {$my2 - $my1}]
+    set origin_x [expr {-$mx1}]
+    set origin_y [expr {-$my1}]
+    lassign [shift [dict get $geometry capm] $origin_x $origin_y] cx1 cy1 cx2 cy2
+    lassign [shift [dict get $geometry top] $origin_x $origin_y] tx1 ty1 tx2 ty2
+    set centre_x [expr {($cx1 + $cx2) / 2.0}]
+
+    # A tab is metal3 of the bottom plate, so it keeps capm.11 spacing from
+    # the capm of every other unit.
+    set tab_x1 [on_grid [expr {$cx2 + $capm_metal3_space}]]
+    set tab_x2 [expr {$tab_x1 + $tab_width}]
+    set pitch_x [expr {max($unit_w + $capm_metal3_space, $tab_x2 + $capm_metal3_space - $cx1)}]
+    set pitch_x [expr {ceil($pitch_x * 20.0) / 20.0}]
+
+    set has_core_dummy [expr {[lsearch [concat {*}$rows] .] >= 0}]
+    set tracks $groups
+    if {$has_core_dummy} {
+        lappend tracks .
+    }
+    set nt [llength $tracks]
+    set channel [expr {max($capm_metal3_space, \
+        2 * $channel_margin + $nt * $track_width + ($nt - 1) * $track_space, \
+        2 * $channel_margin + $bar_width)}]
+    set channel [expr {ceil($channel * 20.0) / 20.0}]
+    set pitch_y [expr {$unit_h + $channel}]
+
+    set nr [llength $rows]
+    set nc [llength [lindex $rows 0]]
+    set rows_all [expr {$nr + 2}]
+    set columns_all [expr {$nc + 2}]
+
+    # Map row 0 is the top row of the core.
+    set kind [dict create]
+    for {set r 0} {$r < $rows_all} {incr r} {
+        for {set c 0} {$c < $columns_all} {incr c} {
+            set unit ring
+            if {$r > 0 && $r <= $nr && $c > 0 && $c <= $nc} {
+                set unit [lindex $rows [expr {$nr - $r}] [expr {$c - 1}]]
+            }
+            dict set kind $r,$c $unit
+        }
+    }
+
+    # UNITS
+    for {set r 0} {$r < $rows_all} {incr r} {
+        for {set c 0} {$c < $columns_all} {incr c} {
+            place_mim $width $length [expr {$c * $pitch_x + $origin_x}] [expr {$r * $pitch_y + $origin_y}]
+        }
+    }
+
+    # DUMMY RING BOTTOM PLATES
+    set last_c [expr {$columns_all - 1}]
+    set last_r [expr {$rows_all - 1}]
+    foreach r [list 0 $last_r] {
+        for {set c 0} {$c < $last_c} {incr c} {
+            set y [expr {$r * $pitch_y}]
+            rect metal3 [list [expr {$c * $pitch_x + $unit_w}] $y [expr {($c + 1) * $pitch_x}] [expr {$y + $unit_h}]]
+        }
+    }
+    foreach c [list 0 $last_c] {
+        for {set r 0} {$r < $last_r} {incr r} {
+            set x [expr {$c * $pitch_x}]
+            rect metal3 [list $x [expr {$r * $pitch_y + $unit_h}] [expr {$x + $unit_w}] [expr {($r + 1) * $pitch_y}]]
+        }
+    }
+
+    # BOTTOM-PLATE TRACKS
+    # Rows of the lower half send their tabs down, rows of the upper half up,
+    # so the core is routed alike on both sides of the channel that holds the
+    # top-plate join. The track order turns by one group from channel to
+    # channel, so that every group lies next to the dummy rows equally often.
+    set lower [expr {($nr + 1) / 2}]
+    set strap_x2 [expr {-$capm_metal3_space - $cx1 - $strap_space}]
+    set left_x [expr {$strap_x2 - [llength $groups] * ($strap_width + $strap_space) + $strap_space}]
+    set right_x [expr {$nc * $pitch_x + $tab_x2 + $channel_margin}]
+    set track_y [dict create]
+    for {set r 1} {$r <= $nr} {incr r} {
+        set j [expr {$r - 1}]
+        set order [concat [lrange $tracks [expr {$j % $nt}] end] [lrange $tracks 0 [expr {$j % $nt - 1}]]]
+        set step [expr {$track_width + $track_space}]
+        if {$r <= $lower} {
+            set base [expr {($r - 1) * $pitch_y + $unit_h + $channel_margin}]
+        } else {
+            set base [expr {($r + 1) * $pitch_y - $channel_margin - $track_width}]
+            set step [expr {-$step}]
+        }
+        set k 0
+        foreach track $order {
+            set y1 [expr {$base + $k * $step}]
+            set y2 [expr {$y1 + $track_width}]
+            rect metal2 [list $left_x $y1 $right_x $y2]
+            dict set track_y $track $r [list $y1 $y2]
+            incr k
+        }
+    }
+
+    # TABS
+    for {set r 1} {$r <= $nr} {incr r} {
+        for {set c 1} {$c <= $nc} {incr c} {
+            lassign [dict get $track_y [dict get $kind $r,$c] $r] y1 y2
+            set x1 [expr {$c * $pitch_x + $tab_x1}]
+            set x2 [expr {$c * $pitch_x + $tab_x2}]
+            if {$r <= $lower} {
+                rect metal3 [list $x1 $y1 $x2 [expr {$r * $pitch_y}]]
+            } else {
+                rect metal3 [list $x1 [expr {$r * $pitch_y + $unit_h}] $x2 $y2]
+            }
+            via2_at [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+        }
+    }
+    if {$has_core_dummy} {
+        dict for {r span} [dict get $track_y .] {
+            lassign $span y1 y2
+            via2_at [expr {$unit_w / 2.0}] [expr {($y1 + $y2) / 2.0}]
+        }
+    }
+
+    # GROUP STRAPS
+    set group_ports {}
+    set k 0
+    set spans [concat {*}[lmap {track by_row} $track_y {dict values $by_row}]]
+    set strap_low [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 0}]]
+    set strap_high [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 1}]]
+    foreach group $groups {
+        set x2 [expr {$strap_x2 - $k * ($strap_width + $strap_space)}]
+        set x1 [expr {$x2 - $strap_width}]
+        set strap [list $x1 $strap_low $x2 $strap_high]
+        rect metal3 $strap
+        dict for {r span} [dict get $track_y $group] {
+            lassign $span y1 y2
+            via2_at [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+        }
+        lappend group_ports $group [list metal3 $strap]
+        incr k
+    }
+
+    # TOP-PLATE GRID
+    # One metal4 bar over each core column, joined by a bar in the middle
+    # channel. The bars cross every track of the inner channels once.
+    set bar_h [expr {$bar_width / 2.0}]
+    set join_y1 [expr {$lower * $pitch_y + $unit_h + ($channel - $bar_width) / 2.0}]
+    set join_y2 [expr {$join_y1 + $bar_width}]
+    for {set c 1} {$c <= $nc} {incr c} {
+        set x [expr {$c * $pitch_x + $centre_x}]
+        rect metal4 [list [expr {$x - $bar_h}] [expr {$pitch_y + $ty1}] [expr {$x + $bar_h}] \
+            [expr {max($join_y2, $nr * $pitch_y + $ty2)}]]
+    }
+    set join [list [expr {$pitch_x + $centre_x - $bar_h}] $join_y1 [expr {$nc * $pitch_x + $centre_x + $bar_h}] $join_y2]
+    rect metal4 $join
+
+    # DUMMY TOP PLATES
+    # The ring's top plates are joined by metal4 outside the ring.
+    set outer_low [list [expr {$centre_x - $bar_h}] [expr {-$channel_margin - $bar_width}] \
+        [expr {$last_c * $pitch_x + $centre_x + $bar_h}] [expr {-$channel_margin}]]
+    set outer_y [expr {$last_r * $pitch_y + $unit_h + $channel_margin}]
+    rect metal4 $outer_low
+    rect metal4 [list [lindex $outer_low 0] $outer_y [lindex $outer_low 2] [expr {$outer_y + $bar_width}]]
+    foreach c [list 0 $last_c] {
+        set x [expr {$c * $pitch_x + $centre_x}]
+        rect metal4 [list [expr {$x - $bar_h}] [lindex $outer_low 1] [expr {$x + $bar_h}] [expr {$outer_y + $bar_width}]]
+    }
+    for {set c 1} {$c < $last_c} {incr c} {
+        set x [expr {$c * $pitch_x + $centre_x}]
+        rect metal4 [list [expr {$x - $bar_h}] [lindex $outer_low 1] [expr {$x + $bar_h}] $ty2]
+        rect metal4 [list [expr {$x - $bar_h}] [expr {$last_r * $pitch_y + $ty1}] [expr {$x + $bar_h}] [expr {$outer_y + $bar_width}]]
+    }
+
+    set ports [list TOP [list metal4 $join] {*}$group_ports \
+        DUMMY_TOP [list metal4 $outer_low] \
+        DUMMY_BOTTOM [list metal3 [list $unit_w 0 $pitch_x $unit_h]]]
+    set result [finish_cell $name [dict get $o -dir] $ports]
+    dict set result groups $groups
+    dict set result pitch [list $pitch_x $pitch_y]
+    return $result
+}

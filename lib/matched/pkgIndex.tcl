@@ -1,0 +1,6 @@
+package ifneeded matched 0.1 [list apply {{dir} {
+    foreach part {common guard_ring caps} {
+        source [file join $dir $part.tcl]
+    }
+    package provide matched 0.1
+}} $dir]

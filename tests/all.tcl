@@ -1,0 +1,76 @@
+package require tcltest
+
+# Magic keeps Tcl's clock as orig_clock, and tcltest times its run with it.
+if {[info commands clock] eq "" && [info commands orig_clock] ne ""} {
+    interp alias {} clock {} orig_clock
+}
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set log [file join $root build test tcltest.out]
+file mkdir [file dirname $log]
+file delete $log [file join $root build test result]
+
+tcltest::configure -testdir $here -file *.test -singleproc 1 -outfile $log -verbose {body error}
+tcltest::runAllTests
+
+set channel [open $log]
+set text [read $channel]
+close $channel
+puts -nonewline $text
+
+if {![regexp -line {^all\.tcl:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> total passed skipped failed]} {
+    puts stderr "tests: no summary line in $log"
+    exit 1
+}
+set names [lsort -unique [lmap {line name} [regexp -all -inline -line {^==== (\S+) FAILED$} $text] {set name}]]
+if {[llength $names] != $failed} {
+    puts stderr "tests: $failed failed by the summary but [llength $names] failure lines were read"
+    exit 1
+}
+if {[regexp -line {^Test file error: .*$} $text error_line]} {
+    puts stderr "tests: a test file stopped early ($error_line)"
+    exit 1
+}
+
+# Cases that fail and stay in are rows 'tests:NAME' of the pending list.
+set misses {}
+set pending [file join $root signoff pending]
+if {[file exists $pending]} {
+    set channel [open $pending]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^tests:(\S+)\s+\S} $line -> name]} {
+            lappend misses $name
+        }
+    }
+    close $channel
+}
+
+set report [list "$passed passed, $failed failed"]
+set status 0
+foreach name $names {
+    if {$name in $misses} {
+        lappend report "listed miss: $name"
+    } else {
+        lappend report "tests: $name failed and is not on the pending list"
+        set status 1
+    }
+}
+foreach name $misses {
+    if {$name ni $names} {
+        lappend report "tests: $name is on the pending list but did not fail"
+        set status 1
+    }
+}
+if {$total == 0 || $skipped > 0} {
+    lappend report "tests: $total tests ran and $skipped were skipped"
+    set status 1
+}
+
+set channel [open [file join $root build test result] w]
+if {$status} {
+    puts $channel [string trimright $text]
+}
+puts $channel [join $report \n]
+close $channel
+exit $status

@@ -1,0 +1,149 @@
+source [file join [file dirname [info script]] helpers.tcl]
+namespace import tcltest::*
+
+set dir [helpers::workdir arguments]
+
+# UNIT CAPACITOR
+test unit_cap-unknown-option {an unknown option is refused} -body {
+    matched::unit_cap -dir $dir -size 3
+} -returnCodes error -match glob -result {*unknown option -size*}
+
+test unit_cap-odd-words {options come in pairs} -body {
+    matched::unit_cap -dir $dir -width
+} -returnCodes error -match glob -result {*options come in pairs*}
+
+test unit_cap-zero-width {a zero width is refused} -body {
+    matched::unit_cap -dir $dir -width 0
+} -returnCodes error -match glob -result {*-width must be greater than zero*}
+
+test unit_cap-negative-length {a negative length is refused} -body {
+    matched::unit_cap -dir $dir -length -3
+} -returnCodes error -match glob -result {*-length must be greater than zero*}
+
+test unit_cap-garbled-width {a width that is no number is refused} -body {
+    matched::unit_cap -dir $dir -width 3um
+} -returnCodes error -match glob -result {*-width must be a length in um*}
+
+test unit_cap-below-kit-minimum {a side just under the kit's 2 um is refused} -body {
+    matched::unit_cap -dir $dir -width 1.995
+} -returnCodes error -match glob -result {*-width must be at least 2.0 um*}
+
+test unit_cap-at-kit-minimum {a side of exactly 2 um is drawn} -body {
+    dict get [matched::unit_cap -dir $dir -name unit_min -width 2.0 -length 2.0] cell
+} -result unit_min
+
+test unit_cap-above-kit-maximum {a side just over the kit's 30 um is refused} -body {
+    matched::unit_cap -dir $dir -length 30.005
+} -returnCodes error -match glob -result {*-length must be at most 30.0 um*}
+
+test unit_cap-bad-name {a cell name with a path is refused} -body {
+    matched::unit_cap -dir $dir -name ../unit
+} -returnCodes error -match glob -result {*-name must be a plain cell name*}
+
+# CAPACITOR ARRAY
+test cap_array-unknown-option {an unknown option is refused} -body {
+    matched::cap_array -dir $dir -map {AB BA} -ring 1
+} -returnCodes error -match glob -result {*unknown option -ring*}
+
+test cap_array-zero-width {a zero unit width is refused} -body {
+    matched::cap_array -dir $dir -map {AB BA} -width 0
+} -returnCodes error -match glob -result {*-width must be greater than zero*}
+
+test cap_array-negative-length {a negative unit length is refused} -body {
+    matched::cap_array -dir $dir -map {AB BA} -length -1
+} -returnCodes error -match glob -result {*-length must be greater than zero*}
+
+test cap_array-empty-map {an empty map is refused} -body {
+    matched::cap_array -dir $dir -map {}
+} -returnCodes error -match glob -result {*-map is empty*}
+
+test cap_array-unequal-rows {rows of unequal length are refused} -body {
+    matched::cap_array -dir $dir -map {ABBA BAA BAAB ABBA}
+} -returnCodes error -match glob -result {*unequal length (row 2 has 3 units, row 1 has 4)*}
+
+test cap_array-unknown-letter {a character that is no group letter is refused} -body {
+    matched::cap_array -dir $dir -map {AB Ba}
+} -returnCodes error -match glob -result {*row 2 holds 'a'*}
+
+test cap_array-letter-not-in-groups {a letter missing from -groups is refused} -body {
+    matched::cap_array -dir $dir -groups {A B} -map {ACA BAB ACA}
+} -returnCodes error -match glob -result {*row 1 holds group C, which is not in -groups*}
+
+test cap_array-group-without-units {a group of -groups with no unit is refused} -body {
+    matched::cap_array -dir $dir -groups {A B C} -map {AB BA}
+} -returnCodes error -match glob -result {*group C of -groups has no unit*}
+
+test cap_array-group-twice {a group named twice in -groups is refused} -body {
+    matched::cap_array -dir $dir -groups {A B A} -map {AB BA}
+} -returnCodes error -match glob -result {*names a group twice*}
+
+test cap_array-not-centroid {a map whose group is off the centre is refused} -body {
+    matched::cap_array -dir $dir -map {AABB AABB}
+} -returnCodes error -match glob -result {*group A is not common-centroid*}
+
+test cap_array-one-unit-off {one unit moved off the centroid is refused} -body {
+    matched::cap_array -dir $dir -map {ABAB BABA ABAB BAAB}
+} -returnCodes error -match glob -result {*is not common-centroid*}
+
+test cap_array-off-centroid-named {a group named in -off_centroid is drawn off the centre} -body {
+    dict get [matched::cap_array -dir $dir -name off_centre -map {AABB AABB} -off_centroid {A B}] groups
+} -result {A B}
+
+test cap_array-off-centroid-partly {naming one group leaves the other checked} -body {
+    matched::cap_array -dir $dir -map {AABB AABB} -off_centroid {A}
+} -returnCodes error -match glob -result {*group B is not common-centroid*}
+
+test cap_array-off-centroid-unknown {-off_centroid of a group that is not in the map is refused} -body {
+    matched::cap_array -dir $dir -map {AB BA} -off_centroid {C}
+} -returnCodes error -match glob -result {*-off_centroid names C*}
+
+# GUARD RING
+test guard_ring-unknown-option {an unknown option is refused} -body {
+    matched::guard_ring -dir $dir -well n
+} -returnCodes error -match glob -result {*unknown option -well*}
+
+test guard_ring-zero-width {a zero ring width is refused} -body {
+    matched::guard_ring -dir $dir -width 0
+} -returnCodes error -match glob -result {*-width must be greater than zero*}
+
+test guard_ring-negative-width {a negative ring width is refused} -body {
+    matched::guard_ring -dir $dir -width -0.6
+} -returnCodes error -match glob -result {*-width must be greater than zero*}
+
+test guard_ring-narrow-p {a p+ ring just under 0.41 um is refused} -body {
+    matched::guard_ring -dir $dir -type p -width 0.405
+} -returnCodes error -match glob -result {*-width must be at least 0.41 um*}
+
+test guard_ring-narrow-n {an n+ ring just under 0.48 um is refused} -body {
+    matched::guard_ring -dir $dir -type n -width 0.475
+} -returnCodes error -match glob -result {*-width must be at least 0.48 um*}
+
+test guard_ring-unknown-type {an unknown ring type is refused} -body {
+    matched::guard_ring -dir $dir -type x
+} -returnCodes error -match glob -result {*-type must be p*}
+
+test guard_ring-box-narrower-than-ring {a box just narrower than the ring is refused} -body {
+    matched::guard_ring -dir $dir -width 0.6 -box {0 0 0.595 10}
+} -returnCodes error -match glob -result {*smaller than the ring width 0.6 um*}
+
+test guard_ring-box-as-wide-as-ring {a box exactly as wide as the ring is drawn} -body {
+    dict get [matched::guard_ring -dir $dir -name ring_small -width 0.6 -box {0 0 0.6 0.6}] cell
+} -result ring_small
+
+test guard_ring-box-shorter-than-ring {a box just lower than the ring is refused} -body {
+    matched::guard_ring -dir $dir -width 0.6 -box {0 0 10 0.595}
+} -returnCodes error -match glob -result {*smaller than the ring width*}
+
+test guard_ring-box-inside-out {a box with its corners swapped is refused} -body {
+    matched::guard_ring -dir $dir -box {10 10 0 0}
+} -returnCodes error -match glob -result {*empty or inside out*}
+
+test guard_ring-box-garbled {a box that is not four numbers is refused} -body {
+    matched::guard_ring -dir $dir -box {0 0 ten 10}
+} -returnCodes error -match glob -result {*-box must hold four numbers*}
+
+test guard_ring-box-short {a box of three numbers is refused} -body {
+    matched::guard_ring -dir $dir -box {0 0 10}
+} -returnCodes error -match glob -result {*-box must be {x1 y1 x2 y2}*}
+
+cleanupTests
