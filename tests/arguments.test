@@ -146,4 +146,25 @@ test guard_ring-box-short {a box of three numbers is refused} -body {
     matched::guard_ring -dir $dir -box {0 0 10}
 } -returnCodes error -match glob -result {*-box must be {x1 y1 x2 y2}*}
 
+# CALLER'S CELL
+test caller-cell-kept {a generator leaves the caller's cell open and unchanged} -setup {
+    cellname create caller_cell
+    load caller_cell -silent
+    box values 0 0 100 100
+    paint metal1
+} -body {
+    matched::guard_ring -dir $dir -name ring_for_caller
+    select top cell
+    set bbox [select bbox]
+    select clear
+    list [cellname list self] $bbox
+} -result {caller_cell {0 0 100 100}}
+
+test caller-cell-refused {a generator refuses the name of the cell being edited} -setup {
+    cellname create caller_open
+    load caller_open -silent
+} -body {
+    matched::unit_cap -dir $dir -name caller_open
+} -returnCodes error -match glob -result {*-name caller_open is the cell being edited*}
+
 cleanupTests

@@ -22,11 +22,11 @@ test uncovered-short {a rectangle that stops one step short of the edge leaves t
 
 test uncovered-garbled {a rectangle that is no four numbers fails} -body {
     helpers::uncovered {{0 0 x 10}} {0 0 10 10}
-} -returnCodes error -match glob -result {not a rectangle*}
+} -returnCodes error -match glob -result {rectangle must hold four numbers*}
 
 test uncovered-inside-out {an inside-out rectangle fails} -body {
     helpers::uncovered {{10 0 0 10}} {0 0 10 10}
-} -returnCodes error -match glob -result {empty or inside-out*}
+} -returnCodes error -match glob -result {rectangle * is empty or inside out}
 
 # RINGS
 # Signoff's LVS refuses a schematic without devices, so these extractions

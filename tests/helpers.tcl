@@ -80,22 +80,8 @@ proc helpers::mag_rects {path layers} {
 # when the rectangles cover it all. Coordinates are cut at every edge, so
 # each cell between cuts is either wholly covered or not.
 proc helpers::uncovered {rects target} {
-    foreach rect [concat [list $target] $rects] {
-        if {[llength $rect] != 4} {
-            error "not a rectangle: '$rect'"
-        }
-        foreach value $rect {
-            if {![string is double -strict $value]} {
-                error "not a rectangle: '$rect'"
-            }
-        }
-        lassign $rect x1 y1 x2 y2
-        if {$x2 <= $x1 || $y2 <= $y1} {
-            error "empty or inside-out rectangle: '$rect'"
-        }
-    }
-    set target [lmap value $target {format %.4f $value}]
-    set rects [lmap rect $rects {lmap value $rect {format %.4f $value}}]
+    set target [matched::check_rect "target" $target]
+    set rects [lmap rect $rects {matched::check_rect "rectangle" $rect}]
     lassign $target tx1 ty1 tx2 ty2
     set xs [list $tx1 $tx2]
     set ys [list $ty1 $ty2]

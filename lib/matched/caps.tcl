@@ -77,7 +77,7 @@ proc matched::unit_cap {args} {
     set width [length $caller -width [dict get $o -width] $mim_least $mim_most]
     set length [length $caller -length [dict get $o -length] $mim_least $mim_most]
 
-    start_cell $name
+    set previous [start_cell $caller $name]
     set geometry [mim_geometry $width $length]
     lassign [dict get $geometry metal3] mx1 my1
     set dx [expr {-$mx1}]
@@ -90,7 +90,7 @@ proc matched::unit_cap {args} {
     set ports [list \
         TOP [list metal4 [list $tx1 $ty1 $tx2 $ty2]] \
         BOTTOM [list metal3 [list $cx2 $cy1 $vx1 $cy2]]]
-    return [finish_cell $name [dict get $o -dir] $ports]
+    return [finish_cell $name [dict get $o -dir] $ports $previous]
 }
 
 # GROUP MAP
@@ -217,7 +217,7 @@ proc matched::cap_array {args} {
     lassign [parse_map $caller [dict get $o -map] [dict get $o -groups] [dict get $o -off_centroid]] rows groups
     check_centroid $caller $rows $groups [dict get $o -off_centroid]
 
-    start_cell $name
+    set previous [start_cell $caller $name]
     set geometry [mim_geometry $width $length]
 
     # UNIT FRAME
@@ -394,7 +394,7 @@ proc matched::cap_array {args} {
     set ports [list TOP [list metal4 $join] {*}$group_ports \
         DUMMY_TOP [list metal4 $outer_low] \
         DUMMY_BOTTOM [list metal3 [list $unit_w 0 $pitch_x $unit_h]]]
-    set result [finish_cell $name [dict get $o -dir] $ports]
+    set result [finish_cell $name [dict get $o -dir] $ports $previous]
     dict set result groups $groups
     dict set result pitch [list $pitch_x $pitch_y]
     return $result

@@ -35,11 +35,22 @@ proc matched::length {caller option value {least 0.0} {most ""}} {
     return [on_grid $value]
 }
 
-proc matched::flag {caller option value} {
-    if {![string is boolean -strict $value]} {
-        error "$caller: $option must be 0 or 1, got '$value'"
+# A rectangle {x1 y1 x2 y2} in um, on the grid, with x1 < x2 and y1 < y2.
+proc matched::check_rect {what rect} {
+    if {[llength $rect] != 4} {
+        error "$what must be {x1 y1 x2 y2} in um, got '$rect'"
     }
-    return [expr {$value ? 1 : 0}]
+    foreach value $rect {
+        if {![string is double -strict $value]} {
+            error "$what must hold four numbers, got '$rect'"
+        }
+    }
+    set rect [lmap value $rect {on_grid $value}]
+    lassign $rect x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "$what {$rect} is empty or inside out"
+    }
+    return $rect
 }
 
 proc matched::cell_name {caller value} {
@@ -99,7 +110,13 @@ proc matched::ports {ports} {
 }
 
 # CELLS
-proc matched::start_cell {name} {
+# Opens a new empty cell and returns the cell that was open before, which
+# finish_cell opens again.
+proc matched::start_cell {caller name} {
+    set previous [cellname list self]
+    if {$name eq $previous} {
+        error "$caller: -name $name is the cell being edited"
+    }
     units internal
     snap internal
     if {$name in [cellname list allcells]} {
@@ -109,6 +126,7 @@ proc matched::start_cell {name} {
     cellname create $name
     load $name -silent
     box values 0 0 0 0
+    return $previous
 }
 
 proc matched::cell_bbox {} {
@@ -118,7 +136,7 @@ proc matched::cell_bbox {} {
     return [list [um $x1] [um $y1] [um $x2] [um $y2]]
 }
 
-proc matched::finish_cell {name dir ports} {
+proc matched::finish_cell {name dir ports previous} {
     ports $ports
     set bbox [cell_bbox]
     file mkdir $dir
@@ -130,6 +148,9 @@ proc matched::finish_cell {name dir ports} {
         save $name
     } finally {
         cd $here
+    }
+    if {$previous ni {"" "(UNNAMED)"}} {
+        load $previous -silent
     }
     set port_dict [dict create]
     foreach {port spec} $ports {

@@ -26,22 +26,12 @@ proc matched::paint_ring {layer inner outer} {
 }
 
 proc matched::check_ring_box {caller rect width} {
-    if {[llength $rect] != 4} {
-        error "$caller: -box must be {x1 y1 x2 y2} in um, got '$rect'"
-    }
-    foreach value $rect {
-        if {![string is double -strict $value]} {
-            error "$caller: -box must hold four numbers, got '$rect'"
-        }
-    }
+    set rect [check_rect "$caller: -box" $rect]
     lassign $rect x1 y1 x2 y2
-    if {$x2 <= $x1 || $y2 <= $y1} {
-        error "$caller: -box {$rect} is empty or inside out"
-    }
     if {$x2 - $x1 < $width || $y2 - $y1 < $width} {
         error "$caller: -box {$rect} is smaller than the ring width $width um"
     }
-    return [lmap value $rect {on_grid $value}]
+    return $rect
 }
 
 # Paints a closed tap ring into the cell being edited, with its inner edge on
@@ -86,10 +76,10 @@ proc matched::guard_ring {args} {
         set net [expr {$type eq "p" ? "VSS" : "VDD"}]
     }
 
-    start_cell $name
+    set previous [start_cell $caller $name]
     set ring [draw_guard_ring $type $inner $width]
     lassign [dict get $ring outer] ox1 oy1 ox2 oy2
     lassign $inner ix1 iy1 ix2 iy2
     set port [list metal1 [list $ix1 $oy1 $ix2 $iy1]]
-    return [dict merge [finish_cell $name [dict get $o -dir] [list $net $port]] $ring]
+    return [dict merge [finish_cell $name [dict get $o -dir] [list $net $port] $previous] $ring]
 }
