@@ -6,7 +6,9 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_subckt 1; s
 LIBRARY := $(wildcard lib/matched/*.tcl)
 PYTHON_EXE ?= python3
 
-.PHONY: all layouts netlists unit test pictures clean
+MODEL := $(wildcard model/*.tcl)
+
+.PHONY: all layouts netlists unit layout-tests model-tests energy-study energy-doc test pictures clean
 
 all: layouts netlists
 
@@ -23,15 +25,35 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@
 
-# The unit tests run inside Magic, whose own chatter goes to the log.
-unit: all
+unit: layout-tests model-tests
+
+# The layout tests run inside Magic, whose own chatter goes to the log.
+layout-tests: all
 	@mkdir -p build/test
-	@rm -f build/test/result; MAGIC_SCRIPT=tests/all.tcl $(MAGIC) lib/run_magic.tcl < /dev/null > build/test/magic.log 2>&1; \
+	@rm -f build/test/layout.result; TEST_SUITE=layout MAGIC_SCRIPT=tests/all.tcl $(MAGIC) lib/run_magic.tcl < /dev/null > build/test/magic.log 2>&1; \
 	status=$$?; \
-	if [ -f build/test/result ]; then cat build/test/result; else tail -20 build/test/magic.log; fi; \
+	if [ -f build/test/layout.result ]; then cat build/test/layout.result; else tail -20 build/test/magic.log; fi; \
 	exit $$status
 
-test: unit
+model-tests:
+	@mkdir -p build/test
+	@rm -f build/test/model.result; TEST_SUITE=model tclsh tests/all.tcl > build/test/model.log 2>&1; \
+	status=$$?; \
+	if [ -f build/test/model.result ]; then cat build/test/model.result; else tail -20 build/test/model.log; fi; \
+	exit $$status
+
+# The energy study, rerun and held against the generated files in doc/
+energy-study: $(MODEL)
+	@mkdir -p build/model
+	tclsh model/energy.tcl -table build/model/energy_per_code.csv -plot build/model/energy_per_code.svg
+	@for file in energy_per_code.csv energy_per_code.svg; do \
+	    cmp -s build/model/$$file doc/$$file || { echo "doc/$$file differs from the study's output; run make energy-doc"; exit 1; }; \
+	done
+
+energy-doc: $(MODEL)
+	tclsh model/energy.tcl -table doc/energy_per_code.csv -plot doc/energy_per_code.svg
+
+test: unit energy-study
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml || status=1; \

@@ -5,13 +5,27 @@ if {[info commands clock] eq "" && [info commands orig_clock] ne ""} {
     interp alias {} clock {} orig_clock
 }
 
+# The layout suite runs inside Magic, the model suite in tclsh.
+set suite layout
+if {[info exists ::env(TEST_SUITE)]} {
+    set suite $::env(TEST_SUITE)
+}
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set log [file join $root build test tcltest.out]
+switch -- $suite {
+    layout {set testdir $here}
+    model {set testdir [file join $here model]}
+    default {
+        puts stderr "tests: unknown suite '$suite' (layout or model)"
+        exit 1
+    }
+}
+set log [file join $root build test $suite.out]
+set result_path [file join $root build test $suite.result]
 file mkdir [file dirname $log]
-file delete $log [file join $root build test result]
+file delete $log $result_path
 
-tcltest::configure -testdir $here -file *.test -singleproc 1 -outfile $log -verbose {body error}
+tcltest::configure -testdir $testdir -file *.test -singleproc 1 -outfile $log -verbose {body error}
 tcltest::runAllTests
 
 set channel [open $log]
@@ -33,20 +47,20 @@ if {[regexp -line {^Test file error: .*$} $text error_line]} {
     exit 1
 }
 
-# Cases that fail and stay in are rows 'tests:NAME' of the pending list.
+# Cases that fail and stay in are rows 'tests:SUITE:NAME' of the pending list.
 set misses {}
 set pending [file join $root signoff pending]
 if {[file exists $pending]} {
     set channel [open $pending]
     foreach line [split [read $channel] \n] {
-        if {[regexp {^tests:(\S+)\s+\S} $line -> name]} {
+        if {[regexp {^tests:(\w+):(\S+)\s+\S} $line -> row_suite name] && $row_suite eq $suite} {
             lappend misses $name
         }
     }
     close $channel
 }
 
-set report [list "$passed passed, $failed failed"]
+set report [list "$suite tests: $passed passed, $failed failed"]
 set status 0
 foreach name $names {
     if {$name in $misses} {
@@ -67,7 +81,7 @@ if {$total == 0 || $skipped > 0} {
     set status 1
 }
 
-set channel [open [file join $root build test result] w]
+set channel [open $result_path w]
 if {$status} {
     puts $channel [string trimright $text]
 }
