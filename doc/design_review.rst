@@ -4,7 +4,7 @@ Design review table
 
 This table holds the findings against the plan of the split-threshold SAR ADC and its layout library. Each row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Later work fills in its own rows.
 
-Nothing of the ADC is built yet. The first landing holds the repository, the sign-off spine and the capacitor primitives (unit_cap, cap_array, guard_ring and nwell_guard_ring). Every "covered by" cell therefore says "not built yet" and names the block and bench that will carry the finding.
+Nothing of the ADC is built yet. The repository holds the sign-off spine, the capacitor primitives (unit_cap, cap_array, guard_ring and nwell_guard_ring) and the behavioural model with its measurement code. A "covered by" cell says "not built yet" and names the block and bench that will carry the finding, and where the measurement code already carries part of it, the cell names the unit tests in tests/model.
 
 Findings of the design review
 =============================
@@ -50,7 +50,7 @@ The findings below come from the design review of the architecture. Each case th
      - VIN = V_REF − 0.5 LSB leaves 6.6 mV of margin on the last decisions, while a small pMOS pair has 7.5 to 15 mV of offset sigma. About one sample in five resolves a late bit to 0, the step is not measured and the run voids.
      - serious
      - VIN = V_REF + 60 mV, and a missing step prints an out-of-limit figure instead of voiding the run.
-     - not built yet; the linearity bench and its post-script tests (behavioural model issue)
+     - The measurement code: ``model/linearity.tcl converter`` names the bit and prints every figure at 1024 LSB when a weight or a level is written ``missing``, and exits without error so that the run fails its rows (tests linearity-missing-weight and linearity-missing-level). The linearity bench, with VIN = V_REF + 60 mV, is not built yet.
    * - R6
      - The C_G fault tests the ratio, and a deep cut crashes the bench.
      - Cutting C_G alone fails halving through the ratio of C_R to C_G and not through C_P. A cut to 10 Cu gives the code 1001111111 and voids the run, which catches nothing.
@@ -74,7 +74,7 @@ The findings below come from the design review of the architecture. Each case th
      - One fft corner is a 27-minute transient after 30 minutes of serial build and extraction. The re-extraction and runs of the faults were not counted, and on 2 cores the run takes about 120 minutes.
      - serious
      - The fft capture runs as four chunks of eight conversions side by side, each after one warm-up conversion. The budget counts the faults, and the per-conversion cost on the extracted ADC at ss_hot is measured before the top layout against a target of 20 s.
-     - not built yet; the SAR logic issue measures the per-conversion cost
+     - The measurement code: ``model/spectrum.tcl`` joins the chunks of a capture in time order and refuses a gap, an overlap, a short record and a chunk without its warm-up conversion (tests spectrum-chunks-joined, spectrum-chunks-gap, spectrum-chunks-short, spectrum-chunks-overlap, spectrum-chunk-no-warmup, spectrum-chunk-warmup-late and spectrum-chunk-warmup-index). The fft bench that writes the chunks is not built yet, and the per-conversion cost will be measured on the SAR logic, which is not built yet either.
    * - R10
      - A 32-point record estimates ENOB only to about ±0.2 bit.
      - With noise-like error a design at 8.5 bits passes a quarter of the time.

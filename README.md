@@ -2,6 +2,8 @@
 
 We build `matched`, a Tcl layout library of matched structures for Magic on SKY130, and prove it with a 10-bit split-threshold SAR ADC (220 kS/s, V_REF 1.2 V, supplies of 1.62 to 1.98 V, −40 to 125 C). The library draws the unit MIM capacitor, common-centroid capacitor arrays with a dummy ring, and tap guard rings today. Matched MOS pairs, the current mirror, the transmission gate and the ADC itself follow.
 
+The behavioural model in `model/` recomputes the switching energy of the split-threshold scheme (doc/energy_study.md) and holds the measurement code that turns bench data into DNL, INL, halving error, SINAD, SFDR and ENOB (doc/measurement.md).
+
 Every layout is drawn by a Magic Tcl script that calls the library, and every schematic is netlisted by xschem, so nothing in `build/` is committed.
 
 ## Set-up
@@ -9,21 +11,21 @@ Every layout is drawn by a Magic Tcl script that calls the library, and every sc
     make          # every layout (build/mag) and netlist (build/xschem) from source
     make test     # the unit tests, then `signoff run` on every configuration
 
-`make test` prints the unit tests' result as a line `N passed, N failed` and then one verdict per configuration. The last line of a `signoff run` is its verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names every row, cell and fault of the specification that is not built yet. `.ci/run` installs what the run needs, calls `make` and `make test`, and prints the pending list.
+`make test` runs two unit-test suites, the layout tests inside Magic and the model tests in tclsh, and prints each result as a line `SUITE tests: N passed, N failed`. It then reruns the energy study, which must reproduce the committed table and plot in doc/, and prints one verdict per configuration. The last line of a `signoff run` is its verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names every row, cell and fault of the specification that is not built yet. `.ci/run` installs what the run needs, calls `make` and `make test`, and prints the pending list.
 
-`make pictures` redraws the layout pictures of `doc/library.md`.
+`make pictures` redraws the layout pictures of `doc/library.md`, and `make energy-doc` rewrites the energy study's table and plot.
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off (DRC, LVS, extraction, benches against the specification) |
-| Magic | layout generation, extraction, the unit tests (tcltest runs inside Magic) |
+| Magic | layout generation, extraction, the layout tests (tcltest runs inside Magic) |
 | Netgen | LVS, called by `signoff` |
 | xschem | schematics and their netlists |
 | KLayout (Python module) | the kit's DRC deck, called by `signoff`, and the layout pictures |
 | ngspice | benches, called by `signoff` |
-| tclsh with tcllib | the behavioural model and the measurement code |
+| tclsh with tcllib | the behavioural model, the measurement code and their tests |
 | GNU make | the build |
 
 The sky130A kit must be installed under `$PDK_ROOT`. Every package that the architecture names (tcllib's `math::fourier`, Yosys, OpenROAD) is served on this machine, so no substitute is used.
@@ -35,8 +37,9 @@ The sky130A kit must be installed under `$PDK_ROOT`. Every package that the arch
 | lib/matched | the layout library |
 | layout | one Magic Tcl script per sign-off cell |
 | xschem | the schematics of the sign-off cells |
+| model | the behavioural model and the measurement code (Tcl, tclsh with tcllib) |
 | signoff | configurations, the locked limits and the pending list |
-| doc | library manual, design review table, layout pictures |
-| tests | unit tests; cases (our own inputs), fixtures (files from elsewhere), faults (patches) |
+| doc | library manual, energy study, measurement code, design review table, layout pictures |
+| tests | unit tests (layout tests in tests/, model tests in tests/model); cases (our own inputs), fixtures (files from elsewhere), faults (patches) |
 
 The limits files in `signoff/*.limits.toml` are copies of the locked specification and are never edited here.
