@@ -1,8 +1,6 @@
-# Switching energy drawn from V_REF by the capacitor arrays of a SAR ADC.
-# Capacitances are in Cu and voltages in V_REF, so every energy is in Cu·V_REF².
-
 package provide sarmodel::energy 1.0
 
+# Capacitances are in Cu and voltages in V_REF, so every energy is in Cu·V_REF².
 namespace eval energy {
     variable c_y 50
     variable reference {
@@ -197,7 +195,6 @@ proc energy::mean {rows column} {
 }
 
 proc energy::figures {bits c_y} {
-    variable reference
     set rows [table $bits $c_y]
     set cnx [mean $rows 3]
     set figures [list \

@@ -1,9 +1,8 @@
-# Plain-text records of bench data: one record a line, fields split on
-# white space, '#' starts a comment.
-
 package provide sarmodel::input 1.0
 
 namespace eval input {}
+
+# One record a line, fields split on white space, '#' starts a comment
 
 proc input::records {path what} {
     if {![file exists $path]} {

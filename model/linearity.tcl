@@ -1,7 +1,3 @@
-# Transition levels to DNL and INL, and the behavioural split-threshold
-# converter that builds the transition levels from measured weights, levels,
-# attenuations and comparator offsets.
-
 package provide sarmodel::linearity 1.0
 source [file join [file dirname [info script]] input.tcl]
 

@@ -1,5 +1,3 @@
-# Output codes of a coherent sine capture to SINAD, SFDR and ENOB.
-
 package provide sarmodel::spectrum 1.0
 package require math::fourier
 source [file join [file dirname [info script]] input.tcl]

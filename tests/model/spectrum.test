@@ -85,6 +85,19 @@ test spectrum-spurs-larger-low "the larger spur in the lower bin" -body {
     list [dict get $figures spur_bin] [format %.3f [dict get $figures sfdr_db]] [format %.3f [dict get $figures sinad_db]]
 } -result {86 40.000 39.586}
 
+# JUST PAST THE SPECIFICATION'S ENOB LIMIT (8.7 bit)
+# One harmonic alone sets SINAD to its level, so a harmonic at
+# -(6.02 * 8.69 + 1.76) dBc gives an ENOB of 8.69.
+test spectrum-enob-past-limit "a harmonic at -54.074 dBc prints ENOB 8.690" -body {
+    set figures [spectrum::analyse [sine_with_tones 32 5 [list 3 [expr {-(6.02 * 8.69 + 1.76)}]]] 5]
+    format %.3f [dict get $figures enob]
+} -result 8.690
+
+test spectrum-enob-inside-limit "a harmonic at -54.194 dBc prints ENOB 8.710" -body {
+    set figures [spectrum::analyse [sine_with_tones 32 5 [list 3 [expr {-(6.02 * 8.71 + 1.76)}]]] 5]
+    format %.3f [dict get $figures enob]
+} -result 8.710
+
 # COHERENCE
 test spectrum-not-coherent "cycles that share a factor with the samples are refused" -body {
     spectrum::analyse [quantised_sine 32 4] 4
