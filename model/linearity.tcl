@@ -246,10 +246,11 @@ proc linearity::read_converter {path bits} {
 }
 
 # REPORT
+# Six decimals, so that a figure past a limit never prints on it
 proc linearity::printed {value} {
-    set text [format %.4f $value]
-    if {$text eq "-0.0000"} {
-        set text 0.0000
+    set text [format %.6f $value]
+    if {$text eq "-0.000000"} {
+        set text 0.000000
     }
     return $text
 }
@@ -295,13 +296,11 @@ proc linearity::main {arguments} {
         }
         return
     }
-    dict with data {
-        set levels_v [transitions $weights $levels $a_x $a_y $offsets]
-        set steps [lmap weight $weights {expr {$a_x * $weight}}]
-        set seen [lmap level $levels {expr {$a_y * $level}}]
-    }
-    print_dnl_inl [dnl_inl $levels_v]
-    set halving [halving $steps $seen [dict get $data vref]]
+    lassign [lmap key {weights levels offsets a_x a_y vref} {dict get $data $key}] weights levels offsets a_x a_y vref
+    print_dnl_inl [dnl_inl [transitions $weights $levels $a_x $a_y $offsets]]
+    set steps [lmap weight $weights {expr {$a_x * $weight}}]
+    set seen [lmap level $levels {expr {$a_y * $level}}]
+    set halving [halving $steps $seen $vref]
     puts [format "linearity: largest halving error in bit cycle %d" [dict get $halving cycle]]
     puts "halving_lsb = [printed [dict get $halving halving]]"
     puts [format "gain_x = %.6f" [dict get $halving gain]]

@@ -164,12 +164,17 @@ proc spectrum::main {arguments} {
     if {[llength $codes] != $count} {
         error "spectrum: the chunks hold [llength $codes] samples, $count expected"
     }
-    set figures [analyse $codes $cycles]
-    puts [format "spectrum: %d samples, %d cycles, fundamental in bin %d, largest spur in bin %d" \
-        $count $cycles [dict get $figures fundamental_bin] [dict get $figures spur_bin]]
-    puts [format "sinad_db = %.3f" [dict get $figures sinad_db]]
-    puts [format "sfdr_db = %.3f" [dict get $figures sfdr_db]]
-    puts [format "enob = %.3f" [dict get $figures enob]]
+    puts [report [analyse $codes $cycles] $count]
+}
+
+# Six decimals, so that a figure past a limit never prints on it
+proc spectrum::report {figures count} {
+    set lines [list [format "spectrum: %d samples, fundamental in bin %d, largest spur in bin %d" \
+        $count [dict get $figures fundamental_bin] [dict get $figures spur_bin]]]
+    foreach name {sinad_db sfdr_db enob} {
+        lappend lines [format "%s = %.6f" $name [dict get $figures $name]]
+    }
+    return [join $lines \n]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

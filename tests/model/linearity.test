@@ -68,32 +68,37 @@ test linearity-3bit-worst-mirrored "worst values and their codes, most positive 
 test linearity-dnl-past-positive "a code 1.76 LSB wide prints DNL +0.76" -body {
     set path [levels_file dnl_076.txt [{*}$scale {0 1.76 2.57 3.38 4.19 5.0 6.0}]]
     lindex [figures_of [lindex [model_helpers::run linearity.tcl levels -bits 3 $path] 1]] 0
-} -result {0.7600 -0.1900}
+} -result {0.760000 -0.190000}
+
+test linearity-dnl-barely-past "a code 1.75004 LSB wide prints DNL above 0.75" -body {
+    set path [levels_file dnl_075.txt [{*}$scale {0 1.75004 2.56253 3.37502 4.18751 5.0 6.0}]]
+    lindex [figures_of [lindex [model_helpers::run linearity.tcl levels -bits 3 $path] 1]] 0 0
+} -result 0.750040
 
 test linearity-dnl-inside-positive "a code 1.74 LSB wide prints DNL +0.74" -body {
     set path [levels_file dnl_074.txt [{*}$scale {0 1.74 2.555 3.37 4.185 5.0 6.0}]]
     lindex [figures_of [lindex [model_helpers::run linearity.tcl levels -bits 3 $path] 1]] 0
-} -result {0.7400 -0.1850}
+} -result {0.740000 -0.185000}
 
 test linearity-dnl-past-negative "a code 0.24 LSB wide prints DNL -0.76" -body {
     set path [levels_file dnl_m076.txt [{*}$scale {0 0.24 1.43 2.62 3.81 5.0 6.0}]]
     lindex [figures_of [lindex [model_helpers::run linearity.tcl levels -bits 3 $path] 1]] 0
-} -result {0.1900 -0.7600}
+} -result {0.190000 -0.760000}
 
 test linearity-inl-past-positive "INL +1.01 at the third transition" -body {
     set path [levels_file inl_101.txt [{*}$scale {0 1.5 3.01 3.76 4.51 5.26 6.0}]]
     lindex [figures_of [lindex [model_helpers::run linearity.tcl levels -bits 3 $path] 1]] 1
-} -result {1.0100 0.0000}
+} -result {1.010000 0.000000}
 
 test linearity-inl-past-negative "INL -1.01 at the fifth transition" -body {
     set path [levels_file inl_m101.txt [{*}$scale {0 0.74 1.49 2.24 2.99 4.5 6.0}]]
     lindex [figures_of [lindex [model_helpers::run linearity.tcl levels -bits 3 $path] 1]] 1
-} -result {0.0000 -1.0100}
+} -result {0.000000 -1.010000}
 
 test linearity-inl-inside-negative "INL -0.99 at the fifth transition" -body {
     set path [levels_file inl_m099.txt [{*}$scale {0 0.745 1.495 2.245 3.01 4.505 6.0}]]
     lindex [figures_of [lindex [model_helpers::run linearity.tcl levels -bits 3 $path] 1]] 1
-} -result {0.0000 -0.9900}
+} -result {0.000000 -0.990000}
 
 # BEHAVIOURAL CONVERTER AGAINST A CODE HISTOGRAM
 # Each converter is run over a ramp of 200 points an LSB, so that a code
@@ -164,7 +169,7 @@ test linearity-converter-missing-code "a missing code agrees with the histogram"
 test linearity-converter-ideal "the ideal converter has no error" -body {
     lassign [model_helpers::run linearity.tcl converter [converter_file ideal.txt]] status output
     list $status {*}[figures_of $output] [model_helpers::figure $output gain_x]
-} -result {0 {0.0000 0.0000} {0.0000 0.0000} 0.0000 1.000000}
+} -result {0 {0.000000 0.000000} {0.000000 0.000000} 0.000000 1.000000}
 
 # HALVING
 # a_x = 0.99 gives g = 0.99 with ideal levels, so the level of cycle 1 is
@@ -172,24 +177,24 @@ test linearity-converter-ideal "the ideal converter has no error" -body {
 test linearity-halving-gain "halving error in LSB of the CNX gain" -body {
     lassign [model_helpers::run linearity.tcl converter [converter_file gain.txt {a_x 0.99}]] status output
     list $status [model_helpers::figure $output halving_lsb] [model_helpers::figure $output gain_x]
-} -result {0 5.1717 0.990000}
+} -result {0 5.171717 0.990000}
 
 test linearity-halving-past "a level 0.26 LSB off prints 0.26" -body {
     set path [converter_file halving_026.txt [list "level 3" [expr {0.15 + 0.26 * $lsb}]]]
     model_helpers::figure [lindex [model_helpers::run linearity.tcl converter $path] 1] halving_lsb
-} -result 0.2600
+} -result 0.260000
 
 test linearity-halving-worst-late "the larger error in the later cycle" -body {
     set changes [list "level 2" [expr {0.3 + 0.2 * $lsb}] "level 7" [expr {1.2 / 128 - 0.3 * $lsb}]]
     set output [lindex [model_helpers::run linearity.tcl converter [converter_file halving_late.txt $changes]] 1]
     list [model_helpers::figure $output halving_lsb] [regexp {halving error in bit cycle 7} $output]
-} -result {0.3000 1}
+} -result {0.300000 1}
 
 test linearity-halving-worst-early "the larger error in the earlier cycle" -body {
     set changes [list "level 2" [expr {0.3 - 0.3 * $lsb}] "level 7" [expr {1.2 / 128 + 0.2 * $lsb}]]
     set output [lindex [model_helpers::run linearity.tcl converter [converter_file halving_early.txt $changes]] 1]
     list [model_helpers::figure $output halving_lsb] [regexp {halving error in bit cycle 2} $output]
-} -result {0.3000 1}
+} -result {0.300000 1}
 
 # A STEP THAT THE BENCH DID NOT MEASURE
 test linearity-missing-weight "a missing weight prints every figure out of limit and names the bit" -body {

@@ -93,6 +93,11 @@ test spectrum-enob-past-limit "a harmonic at -54.074 dBc prints ENOB 8.690" -bod
     format %.3f [dict get $figures enob]
 } -result 8.690
 
+test spectrum-enob-barely-past "ENOB 8.69999 does not print as 8.7" -body {
+    set samples [sine_with_tones 32 5 [list 3 [expr {-(6.02 * 8.69999 + 1.76)}]]]
+    model_helpers::figure [spectrum::report [spectrum::analyse $samples 5] 32] enob
+} -result 8.699990
+
 test spectrum-enob-inside-limit "a harmonic at -54.194 dBc prints ENOB 8.710" -body {
     set figures [spectrum::analyse [sine_with_tones 32 5 [list 3 [expr {-(6.02 * 8.71 + 1.76)}]]] 5]
     format %.3f [dict get $figures enob]
@@ -139,7 +144,7 @@ test spectrum-chunks-joined "four chunks given out of order are joined in time o
     lassign [chunks $codes32] a b c d
     lassign [model_helpers::run spectrum.tcl -samples 32 -cycles 5 $c $a $d $b] status output
     list $status [model_helpers::figure $output enob] [regexp {fundamental in bin 5,} $output]
-} -result [list 0 [format %.3f [dict get [spectrum::analyse $codes32 5] enob]] 1]
+} -result [list 0 [format %.6f [dict get [spectrum::analyse $codes32 5] enob]] 1]
 
 test spectrum-chunks-gap "a missing chunk in the middle is a gap" -body {
     model_helpers::run spectrum.tcl -samples 32 -cycles 5 {*}[chunks $codes32 8]
