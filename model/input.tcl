@@ -29,16 +29,17 @@ proc input::records {path what} {
     return $records
 }
 
+# Decimal numbers only: Tcl would also read 0x10, 0o17, Inf and NaN
 proc input::number {value where} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         error "$where: '$value' is not a number"
     }
     return [expr {double($value)}]
 }
 
 proc input::whole {value where} {
-    if {![string is entier -strict $value]} {
+    if {![regexp {^[-+]?[0-9]+$} $value]} {
         error "$where: '$value' is not a whole number"
     }
-    return [expr {$value}]
+    return [scan $value %lld]
 }

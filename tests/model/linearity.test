@@ -221,6 +221,10 @@ test linearity-garbled-level "a level that is no number fails" -body {
     model_helpers::run linearity.tcl levels -bits 3 [levels_file garbled.txt {0 1 2 3x 4 5 6}]
 } -match glob -result {1 {linearity: */garbled.txt line 4: '3x' is not a number}}
 
+test linearity-level-nan "a level written NaN fails" -body {
+    model_helpers::run linearity.tcl levels -bits 3 [levels_file nan.txt {0 1 2 NaN 4 5 6}]
+} -match glob -result {1 {linearity: */nan.txt line 4: 'NaN' is not a number}}
+
 test linearity-wrong-count "six levels for three bits fail" -body {
     model_helpers::run linearity.tcl levels -bits 3 [levels_file short.txt {0 1 2 3 4 5}]
 } -match glob -result {1 {linearity: */short.txt holds 6 transition levels, 7 expected for 3 bits}}

@@ -182,6 +182,11 @@ test spectrum-code-garbled "a code that is no number fails" -body {
     model_helpers::run spectrum.tcl -samples 1 -cycles 1 $path
 } -match glob -result {1 {spectrum: */garbled.txt line 2: '51x' is not a whole number}}
 
+test spectrum-code-hex "a code written in hex fails" -body {
+    set path [model_helpers::write hex.txt "warmup -1 512\nsample 0 0x10\n"]
+    model_helpers::run spectrum.tcl -samples 1 -cycles 1 $path
+} -match glob -result {1 {spectrum: */hex.txt line 2: '0x10' is not a whole number}}
+
 test spectrum-code-high "code 1024 fails" -body {
     set path [model_helpers::write high.txt "warmup -1 512\nsample 0 1024\n"]
     model_helpers::run spectrum.tcl -samples 1 -cycles 1 $path

@@ -27,7 +27,7 @@ For the split-threshold scheme the same model also evaluates equation 5 term by 
 | split capacitor | | not recomputed | 852.3 |
 | energy saving | | not recomputed | 563.8 |
 
-The two conventional figures that count both arrays are 1363.334 to three decimals, and the closed form is an exact sum, so the simulated arrays and the closed form agree and the reference's 1365.3 is 1.97 Cu·V_REF² above both. We found no convention that gives 1365.3. The reference describes the split-capacitor and energy-saving schemes only by citation, so their rows are not recomputed.
+The two conventional figures that count both arrays are 1363.334 to three decimals, and the closed form is an exact sum, so the simulated arrays and the closed form agree and the reference's 1365.3 is 1.97 Cu·V_REF² above both. We found no convention that gives 1365.3. The reference describes the split-capacitor and energy-saving schemes only by citation, so their rows are not recomputed. It cites the set-and-down scheme in the same way, but that scheme is the monotonic capacitor switching named in the cited title, whose procedure the table row states, and the model recomputes it.
 
 The total capacitance of the split-threshold converter is 512 Cu of CNX and 50 Cu each for C_R and C_G, 612 Cu, as Table 2 prints.
 
