@@ -49,11 +49,17 @@ if {[regexp -line {^Test file error: .*$} $text error_line]} {
 
 # Cases that fail and stay in are rows 'tests:SUITE:NAME' of the pending list.
 set misses {}
+set malformed {}
 set pending [file join $root signoff pending]
 if {[file exists $pending]} {
     set channel [open $pending]
     foreach line [split [read $channel] \n] {
-        if {[regexp {^tests:(\w+):(\S+)\s+\S} $line -> row_suite name] && $row_suite eq $suite} {
+        if {![string match tests:* $line]} {
+            continue
+        }
+        if {![regexp {^tests:(layout|model):(\S+)\s+\S} $line -> row_suite name]} {
+            lappend malformed [lindex [split $line] 0]
+        } elseif {$row_suite eq $suite} {
             lappend misses $name
         }
     }
@@ -62,6 +68,10 @@ if {[file exists $pending]} {
 
 set report [list "$suite tests: $passed passed, $failed failed"]
 set status 0
+foreach row $malformed {
+    lappend report "tests: pending row $row is not tests:layout:NAME or tests:model:NAME with a reason"
+    set status 1
+}
 foreach name $names {
     if {$name in $misses} {
         lappend report "listed miss: $name"
