@@ -1,4 +1,4 @@
-CELLS := unit_cap cap_array guard_ring nwell_guard_ring
+CELLS := unit_cap cap_array guard_ring nwell_guard_ring nmos_pair pmos_pair current_mirror transmission_gate
 CONFIGS := primitives sar_adc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)

@@ -146,6 +146,97 @@ test guard_ring-box-short {a box of three numbers is refused} -body {
     matched::guard_ring -dir $dir -box {0 0 10}
 } -returnCodes error -match glob -result {*-box must be {x1 y1 x2 y2}*}
 
+# MATCHED PAIR
+test device_pair-unknown-option {an unknown option is refused} -body {
+    matched::device_pair -dir $dir -flavour lvt
+} -returnCodes error -match glob -result {*unknown option -flavour*}
+
+test device_pair-odd-fingers {an odd finger count cannot make ABBA} -body {
+    matched::device_pair -dir $dir -fingers 3
+} -returnCodes error -match glob -result {*-fingers must be a multiple of 4 for ABBA*}
+
+test device_pair-six-fingers {six fingers are three units, which cannot make ABBA} -body {
+    matched::device_pair -dir $dir -fingers 6
+} -returnCodes error -match glob -result {*-fingers must be a multiple of 4 for ABBA*}
+
+test device_pair-fingers-not-whole {a finger count that is no whole number is refused} -body {
+    matched::device_pair -dir $dir -fingers 4.0
+} -returnCodes error -match glob -result {*-fingers must be a whole number*}
+
+test device_pair-no-fingers {zero fingers are refused} -body {
+    matched::device_pair -dir $dir -fingers 0
+} -returnCodes error -match glob -result {*-fingers must be a whole number of at least 1*}
+
+test device_pair-below-kit-width {a finger just under the kit's 0.42 um is refused} -body {
+    matched::device_pair -dir $dir -width 0.415
+} -returnCodes error -match glob -result {*-width must be at least 0.42 um*}
+
+test device_pair-short-gate {a gate just under 0.26 um, where the contacts leave one row, is refused} -body {
+    matched::device_pair -dir $dir -length 0.255
+} -returnCodes error -match glob -result {*-length must be at least 0.26 um*}
+
+test device_pair-unknown-type {a device type other than n or p is refused} -body {
+    matched::device_pair -dir $dir -type x
+} -returnCodes error -match glob -result {*-type must be n (nfet) or p (pfet)*}
+
+test device_pair-unknown-order {an order other than ABBA or BAAB is refused} -body {
+    matched::device_pair -dir $dir -order ABAB
+} -returnCodes error -match glob -result {*-order must be ABBA or BAAB*}
+
+test device_pair-guard-word {a guard that is not 0 or 1 is refused} -body {
+    matched::device_pair -dir $dir -guard yes
+} -returnCodes error -match glob -result {*-guard must be 0 or 1*}
+
+# CURRENT MIRROR
+test current_mirror-ratio-not-whole {a ratio of 1.5 is refused} -body {
+    matched::current_mirror -dir $dir -ratio 1.5
+} -returnCodes error -match glob -result {*-ratio must be a whole number of at least 1*}
+
+test current_mirror-ratio-zero {a ratio of 0 is refused} -body {
+    matched::current_mirror -dir $dir -ratio 0
+} -returnCodes error -match glob -result {*-ratio must be a whole number of at least 1*}
+
+test current_mirror-ratio-garbled {a ratio that is no number is refused} -body {
+    matched::current_mirror -dir $dir -ratio two
+} -returnCodes error -match glob -result {*-ratio must be a whole number*}
+
+test current_mirror-odd-fingers {an odd reference finger count is refused} -body {
+    matched::current_mirror -dir $dir -fingers 5
+} -returnCodes error -match glob -result {*-fingers must be a multiple of 4*}
+
+test current_mirror-below-kit-width {a finger just under the kit's 0.42 um is refused} -body {
+    matched::current_mirror -dir $dir -width 0.415
+} -returnCodes error -match glob -result {*-width must be at least 0.42 um*}
+
+test current_mirror-unknown-option {an unknown option is refused} -body {
+    matched::current_mirror -dir $dir -type p
+} -returnCodes error -match glob -result {*unknown option -type*}
+
+# TRANSMISSION GATE
+test transmission_gate-unknown-flavour {a flavour other than regular or lvt is refused} -body {
+    matched::transmission_gate -dir $dir -flavour hvt
+} -returnCodes error -match glob -result {*-flavour must be regular or lvt, got 'hvt'*}
+
+test transmission_gate-lvt-short-gate {an lvt gate just under the pfet_01v8_lvt's 0.35 um is refused} -body {
+    matched::transmission_gate -dir $dir -flavour lvt -length 0.345
+} -returnCodes error -match glob -result {*-length must be at least 0.35 um*}
+
+test transmission_gate-regular-short-gate {a regular gate just under 0.26 um is refused} -body {
+    matched::transmission_gate -dir $dir -flavour regular -length 0.255
+} -returnCodes error -match glob -result {*-length must be at least 0.26 um*}
+
+test transmission_gate-below-kit-width {a finger just under the kit's 0.42 um is refused} -body {
+    matched::transmission_gate -dir $dir -width 0.415
+} -returnCodes error -match glob -result {*-width must be at least 0.42 um*}
+
+test transmission_gate-odd-fingers {an odd finger count is refused} -body {
+    matched::transmission_gate -dir $dir -fingers 3
+} -returnCodes error -match glob -result {*-fingers must be even*}
+
+test transmission_gate-one-finger {a single finger is refused} -body {
+    matched::transmission_gate -dir $dir -fingers 1
+} -returnCodes error -match glob -result {*-fingers must be a whole number of at least 2*}
+
 # CALLER'S CELL
 test caller-cell-kept {a generator leaves the caller's cell open and unchanged} -setup {
     cellname create caller_cell
@@ -166,5 +257,35 @@ test caller-cell-refused {a generator refuses the name of the cell being edited}
 } -body {
     matched::unit_cap -dir $dir -name caller_open
 } -returnCodes error -match glob -result {*-name caller_open is the cell being edited*}
+
+test caller-selection-kept {a generator called while the caller has a selection draws its own cell} -setup {
+    cellname create caller_selecting
+    load caller_selecting -silent
+    box values 0 0 100 100
+    paint metal1
+    select top cell
+} -body {
+    set result [matched::device_pair -dir $dir -name pair_for_selecting]
+    select clear
+    select top cell
+    set bbox [select bbox]
+    select clear
+    list [cellname list self] $bbox [file exists [dict get $result file]]
+} -result {caller_selecting {0 0 100 100} 1}
+
+test caller-selection-kept-unit-cap {unit_cap, which draws through a scratch cell, also keeps to its own cell} -setup {
+    cellname create caller_selecting_cap
+    load caller_selecting_cap -silent
+    box values 0 0 100 100
+    paint metal1
+    select top cell
+} -body {
+    set result [matched::unit_cap -dir $dir -name unit_for_selecting]
+    select clear
+    select top cell
+    set bbox [select bbox]
+    select clear
+    list [cellname list self] $bbox [file exists [dict get $result file]]
+} -result {caller_selecting_cap {0 0 100 100} 1}
 
 cleanupTests

@@ -129,3 +129,103 @@ proc helpers::ring_gaps {path layers inner width} {
     }
     return $gaps
 }
+
+# Devices of an .ext file as {model x y gate terminal terminal}, with x and y
+# the gate's corner in um.
+proc helpers::ext_devices {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set devices {}
+    foreach line $lines {
+        if {![string match "device *" $line]} continue
+        if {![regexp {^device msubckt (\S+) (-?\d+) (-?\d+) -?\d+ -?\d+ l=\d+ w=\d+ "[^"]*" "([^"]*)" \S+ \S+ "([^"]*)" \S+ \S+ "([^"]*)" } $line -> model x y gate first second]} {
+            error "unparsed device line in $path: $line"
+        }
+        lappend devices [list $model [matched::um $x] [matched::um $y] $gate $first $second]
+    }
+    return $devices
+}
+
+# Count and mean x of the devices of each gate net, as {NET {count mean}}.
+proc helpers::gate_centroids {devices} {
+    set sums [dict create]
+    foreach device $devices {
+        lassign $device - x - gate
+        dict lappend sums $gate $x
+    }
+    set result {}
+    foreach gate [lsort [dict keys $sums]] {
+        set xs [dict get $sums $gate]
+        set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+        lappend result $gate [list [llength $xs] [format %.3f $mean]]
+    }
+    return $result
+}
+
+# Full DRC of a cell in memory, as the count of violations.
+proc helpers::drc_count {cell} {
+    load $cell -silent
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set count [drc list count total]
+    select clear
+    if {![string is entier -strict $count]} {
+        error "DRC of $cell gave no count: '$count'"
+    }
+    return $count
+}
+
+# The rule names, such as LU.2, that full DRC of a cell breaks, sorted.
+proc helpers::drc_rules {cell} {
+    helpers::drc_count $cell
+    set rules {}
+    foreach {why boxes} [drc listall why] {
+        if {![regexp {\(([^()]+)\)$} $why -> rule]} {
+            error "DRC of $cell gave a reason without a rule: '$why'"
+        }
+        lappend rules $rule
+    }
+    return [lsort -unique $rules]
+}
+
+# The rectangles mirrored about x = centre, sorted, for comparison with the
+# sorted originals. Magic stores each plane as maximal horizontal strips,
+# which a mirror maps onto themselves.
+proc helpers::mirrored {rects centre} {
+    set result {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        lappend result [list [format %.3f [expr {2 * $centre - $x2}]] [format %.3f $y1] \
+            [format %.3f [expr {2 * $centre - $x1}]] [format %.3f $y2]]
+    }
+    return [lsort $result]
+}
+
+proc helpers::sorted {rects} {
+    return [lsort [lmap rect $rects {lmap value $rect {format %.3f $value}}]]
+}
+
+# Rectangles that have no mirror image about the middle of their own extent,
+# or "" when the set is mirror-symmetric.
+proc helpers::asymmetric {rects} {
+    if {[llength $rects] == 0} {
+        error "no rectangles to compare"
+    }
+    set xs {}
+    foreach rect $rects {
+        lassign [matched::check_rect rectangle $rect] x1 - x2
+        lappend xs $x1 $x2
+    }
+    set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set mirror [helpers::mirrored $rects $centre]
+    set missing {}
+    foreach rect [helpers::sorted $rects] {
+        if {$rect ni $mirror} {
+            lappend missing $rect
+        }
+    }
+    return $missing
+}

@@ -113,6 +113,9 @@ proc matched::ports {ports} {
 # Opens a new empty cell and returns the cell that was open before, which
 # finish_cell opens again.
 proc matched::start_cell {caller name} {
+    # With a selection, Magic names the selected cell as self, so the
+    # caller's selection is dropped first.
+    select clear
     set previous [cellname list self]
     if {$name eq $previous} {
         error "$caller: -name $name is the cell being edited"

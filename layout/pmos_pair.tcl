@@ -1,0 +1,3 @@
+lappend auto_path [file join [file dirname [info script]] .. lib]
+package require matched
+matched::device_pair -name pmos_pair -type p -width 1.0 -length 0.5 -fingers 4 -guard 1
