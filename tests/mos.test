@@ -41,6 +41,16 @@ test asymmetric-garbled {a rectangle that is no four numbers fails} -body {
     helpers::asymmetric {{0 0 one 1}}
 } -returnCodes error -match glob -result {rectangle must hold four numbers*}
 
+# EXTRACTED DEVICES HELPER
+# The second device line of this case stops after its first terminal.
+test ext-devices-garbled {a device line cut short fails} -body {
+    helpers::ext_devices [file join [file dirname [info script]] cases garbled_device.ext]
+} -returnCodes error -match glob -result {unparsed device line in *garbled_device.ext: device msubckt * 1135 *}
+
+test ext-devices-missing {a missing .ext file fails} -body {
+    helpers::ext_devices [file join $dir no_such_cell.ext]
+} -returnCodes error -match glob -result {couldn't open*no_such_cell.ext*}
+
 # MATCHED PAIR
 set layers {
     n {ndiff ndiffc nmos poly polycont}

@@ -419,8 +419,8 @@ proc matched::device_pair {args} {
     # STRAPS
     # A's gates and B's drains take the top, B's gates and A's drains the
     # bottom, at the same levels, and the four straps have one length, so
-    # that each device sees the same wiring. The source strap runs over the
-    # middle of the channel.
+    # that the two drains see nearly the same wiring. The source strap runs
+    # over the middle of the channel.
     set columns [dict get $row columns]
     set span [list [lindex $columns 1] [lindex $columns end-1]]
     set straps [dict create]

@@ -1,6 +1,6 @@
 # VOLCAN matched-structure library and split-threshold SAR ADC
 
-We build `matched`, a Tcl layout library of matched structures for Magic on SKY130, and prove it with a 10-bit split-threshold SAR ADC (220 kS/s, V_REF 1.2 V, supplies of 1.62 to 1.98 V, −40 to 125 C). The library draws the unit MIM capacitor, common-centroid capacitor arrays with a dummy ring, and tap guard rings today. Matched MOS pairs, the current mirror, the transmission gate and the ADC itself follow.
+We build `matched`, a Tcl layout library of matched structures for Magic on SKY130, and prove it with a 10-bit split-threshold SAR ADC (220 kS/s, V_REF 1.2 V, supplies of 1.62 to 1.98 V, −40 to 125 C). The library draws the unit MIM capacitor, common-centroid capacitor arrays with a dummy ring, tap guard rings, matched MOS pairs, the current mirror and the transmission gate today. The primitives' benches and the ADC itself follow.
 
 The behavioural model in `model/` recomputes the switching energy of the split-threshold scheme (doc/energy_study.md) and holds the measurement code that turns bench data into DNL, INL, halving error, SINAD, SFDR and ENOB (doc/measurement.md).
 
