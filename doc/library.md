@@ -195,5 +195,5 @@ The layout tests run inside Magic (`make layout-tests`). tests/arguments.test fe
 - The pair's diffusion and poly are mirror-symmetric about the row's centre, for the n and the p pair, in both orders.
 - In the extraction, the devices of GA and GB have four fingers each and the same centroid, and the 1:1 and 1:3 mirrors have 4 reference fingers and 4 or 12 output fingers about one centroid.
 - Both flavours of the transmission gate extract to four nfet fingers on EN and four pfet fingers on ENB between A and B.
-- Eight variants (the smallest finger and gate, 12 fingers of W 3 um and L 2 um, a 1:3 mirror, transmission gates of 2 and 8 fingers in either flavour) are clean in Magic's full DRC. The kit's KLayout deck runs only on the sign-off cells, inside signoff.
+- Eight variants (the smallest finger and gate, 12 fingers of W 3 um and L 2 um, a 1:3 and a 1:2 mirror, transmission gates of 2 fingers in both flavours and of 8 fingers) are clean in Magic's full DRC. The kit's KLayout deck runs only on the sign-off cells, inside signoff.
 - Without its ring the pair breaks Magic's tap rules.
