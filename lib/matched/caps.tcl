@@ -13,25 +13,9 @@ namespace eval matched {
 }
 
 # MIM DEVICE
-# Magic's generator always draws at the origin, so each size is drawn once into
-# a scratch cell and placed by flattening an instance of it in place.
 proc matched::mim_cell {width length} {
-    set name [string map {. p} "matched_mim_${width}x${length}"]
-    if {$name in [cellname list allcells]} {
-        return $name
-    }
-    set parent [cellname list self]
-    cellname create $name
-    load $name -silent
-    box values 0 0 0 0
-    set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set parameters w $width
-    dict set parameters l $length
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [sky130::sky130_fd_pr__cap_mim_m3_1_check $parameters]
-    if {$parent ne ""} {
-        load $parent -silent
-    }
-    return $name
+    return [device_cell [string map {. p} "matched_mim_${width}x${length}"] \
+        sky130_fd_pr__cap_mim_m3_1 [dict create w $width l $length]]
 }
 
 # Layer boxes of the drawn device, in um from its origin.
@@ -52,12 +36,7 @@ proc matched::mim_geometry {width length} {
 }
 
 proc matched::place_mim {width length x y} {
-    set name [mim_cell $width $length]
-    box values [iu $x] [iu $y] [iu $x] [iu $y]
-    set instance [getcell $name child 0 0]
-    select cell $instance
-    flatten -doinplace
-    select clear
+    place_cell [mim_cell $width $length] $x $y
 }
 
 proc matched::via2_at {x y} {

@@ -162,3 +162,30 @@ proc matched::finish_cell {name dir ports previous} {
     }
     return [dict create cell $name file $path bbox $bbox ports $port_dict]
 }
+
+# DEVICES
+# Magic's generators draw at the origin, so each device is drawn once into a
+# scratch cell of its own and placed by flattening an instance in place.
+proc matched::device_cell {name device parameters} {
+    if {$name in [cellname list allcells]} {
+        return $name
+    }
+    set parent [cellname list self]
+    cellname create $name
+    load $name -silent
+    box values 0 0 0 0
+    set parameters [dict merge [sky130::${device}_defaults] $parameters]
+    sky130::${device}_draw [sky130::${device}_check $parameters]
+    if {$parent ne ""} {
+        load $parent -silent
+    }
+    return $name
+}
+
+proc matched::place_cell {name x y} {
+    box values [iu $x] [iu $y] [iu $x] [iu $y]
+    set instance [getcell $name child 0 0]
+    select cell $instance
+    flatten -doinplace
+    select clear
+}

@@ -70,25 +70,8 @@ proc matched::flag {caller option value} {
 proc matched::finger_cell {kind width length side} {
     set device [dict get $kind device]
     set name [string map {. p} "matched_[string range $device 13 end]_w${width}_l${length}_$side"]
-    if {$name in [cellname list allcells]} {
-        return $name
-    }
-    set parent [cellname list self]
-    cellname create $name
-    load $name -silent
-    box values 0 0 0 0
-    set parameters [sky130::${device}_defaults]
-    dict set parameters w $width
-    dict set parameters l $length
-    dict set parameters nf 1
-    dict set parameters guard 0
-    dict set parameters topc [expr {$side eq "top"}]
-    dict set parameters botc [expr {$side eq "bottom"}]
-    sky130::${device}_draw [sky130::${device}_check $parameters]
-    if {$parent ne ""} {
-        load $parent -silent
-    }
-    return $name
+    return [device_cell $name $device [dict create w $width l $length nf 1 guard 0 \
+        topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]]]
 }
 
 proc matched::layer_bbox {layer area} {
@@ -122,14 +105,6 @@ proc matched::finger_geometry {kind width length side} {
     return [dict create cell $name centre $centre channel [list $gy1 $gy2] \
         pitch [expr {2.0 * ($centre - ($cx1 + $cx2) / 2.0)}] \
         pads [list $py1 $py2] pad_width [expr {$px2 - $px1}]]
-}
-
-proc matched::place_cell {name x y} {
-    box values [iu $x] [iu $y] [iu $x] [iu $y]
-    set instance [getcell $name child 0 0]
-    select cell $instance
-    flatten -doinplace
-    select clear
 }
 
 # Draws a row of fingers, each with its gate contact on the side given in
