@@ -175,6 +175,14 @@ test device_pair-short-gate {a gate just under 0.26 um, where the contacts leave
     matched::device_pair -dir $dir -length 0.255
 } -returnCodes error -match glob -result {*-length must be at least 0.26 um*}
 
+test device_pair-length-off-grid {a gate of 0.265 um, whose half is off the 5 nm grid, is refused} -body {
+    matched::device_pair -dir $dir -length 0.265
+} -returnCodes error -match glob -result {*-length must be a multiple of 0.01 um, got 0.265*}
+
+test device_pair-width-off-grid {a finger of 1.005 um is refused} -body {
+    matched::device_pair -dir $dir -width 1.005
+} -returnCodes error -match glob -result {*-width must be a multiple of 0.01 um, got 1.005*}
+
 test device_pair-unknown-type {a device type other than n or p is refused} -body {
     matched::device_pair -dir $dir -type x
 } -returnCodes error -match glob -result {*-type must be n (nfet) or p (pfet)*}

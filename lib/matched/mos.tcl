@@ -46,6 +46,13 @@ proc matched::mos_size {caller kinds width length} {
     }
     set width [length $caller -width $width $mos_least_width]
     set length [length $caller -length $length $least]
+    # Magic's generator centres the gate on its origin, so half of each side
+    # must fall on the 5 nm grid.
+    foreach option {-width -length} value [list $width $length] {
+        if {[iu $value] % 2} {
+            error "$caller: $option must be a multiple of 0.01 um, got $value"
+        }
+    }
     return [list $width $length]
 }
 
@@ -69,7 +76,7 @@ proc matched::flag {caller option value} {
 # one, so that neighbours of one row may have their contacts on either side.
 proc matched::finger_cell {kind width length side} {
     set device [dict get $kind device]
-    set name [string map {. p} "matched_[string range $device 13 end]_w${width}_l${length}_$side"]
+    set name [string map {. p} "matched_[string range $device 14 end]_w${width}_l${length}_$side"]
     return [device_cell $name $device [dict create w $width l $length nf 1 guard 0 \
         topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]]]
 }

@@ -89,6 +89,7 @@ The three MOS generators share one way of drawing. Each finger is one device fro
 The rules below hold for all three:
 
 - A finger is at least 0.42 um wide, the kit's minimum. The gate is at least 0.26 um long, because below that Magic's generator staggers the gate contacts of neighbouring fingers, and ours must sit in one row. The lvt pfet keeps its own minimum of 0.35 um.
+- Width and length are multiples of 0.01 um, because Magic's generator centres the gate on its origin and each half must fall on the 5 nm grid.
 - -width is the width of one finger, as in Magic's generator. A device of 4 fingers at -width 1.0 has W 4 um in the schematic.
 - Drain and source columns are joined by met2 straps, with a via on each column that belongs to the strap's net. Gates are joined by met2 straps over their contacts or by a met1 bar.
 - Rings are drawn by `matched::draw_guard_ring`, 0.6 um wide and 0.4 um clear of everything inside. A p+ ring sits round nfets and an n+ ring round pfets. An n ring has nwell over its whole inside.
