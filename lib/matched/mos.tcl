@@ -81,10 +81,12 @@ proc matched::finger_cell {kind width length side} {
         topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]]]
 }
 
-proc matched::layer_bbox {layer area} {
+# Bounding box of the paint of one layer, or of all layers, inside the area
+# and cut to it.
+proc matched::paint_bbox {area {layer ""}} {
     box_um $area
     select clear
-    select area $layer
+    select area {*}$layer
     set bbox [lmap value [select bbox] {um $value}]
     select clear
     return $bbox
@@ -96,14 +98,14 @@ proc matched::finger_geometry {kind width length side} {
     set name [finger_cell $kind $width $length $side]
     set parent [cellname list self]
     load $name -silent
-    lassign [layer_bbox [dict get $kind gate] {-1000 -1000 1000 1000}] gx1 gy1 gx2 gy2
-    lassign [layer_bbox [dict get $kind contact] [list -1000 -1000 $gx1 1000]] cx1 - cx2
+    lassign [paint_bbox {-1000 -1000 1000 1000} [dict get $kind gate]] gx1 gy1 gx2 gy2
+    lassign [paint_bbox [list -1000 -1000 $gx1 1000] [dict get $kind contact]] cx1 - cx2
     if {$side eq "top"} {
         set pad_area [list -1000 [expr {$gy2 + 0.005}] 1000 1000]
     } else {
         set pad_area [list -1000 -1000 1000 [expr {$gy1 - 0.005}]]
     }
-    lassign [layer_bbox metal1 $pad_area] px1 py1 px2 py2
+    lassign [paint_bbox $pad_area metal1] px1 py1 px2 py2
     load $parent -silent
     if {abs(($gy2 - $gy1) - $width) > 0.001 || abs(($gx2 - $gx1) - $length) > 0.001} {
         error "matched: the gate of $name is [expr {$gx2 - $gx1}] by [expr {$gy2 - $gy1}] um, not $length by $width um"
@@ -306,16 +308,6 @@ proc matched::tie_dummies {row} {
 proc matched::ring_box {} {
     variable ring_clearance
     return [expand [cell_bbox] $ring_clearance]
-}
-
-# Bounding box of all paint inside the area, cut to the area.
-proc matched::area_bbox {area} {
-    box_um $area
-    select clear
-    select area
-    set bbox [lmap value [select bbox] {um $value}]
-    select clear
-    return $bbox
 }
 
 proc matched::fill_well {outer} {
@@ -547,8 +539,8 @@ proc matched::transmission_gate {args} {
 
     # RINGS
     set cut [expr {$n_top + $ring_clearance + $ring_width + $tg_ring_gap / 2.0}]
-    lassign [area_bbox [list -1000 -1000 1000 $cut]] nx1 ny1 nx2 ny2
-    lassign [area_bbox [list -1000 $cut 1000 1000]] px1 py1 px2 py2
+    lassign [paint_bbox [list -1000 -1000 1000 $cut]] nx1 ny1 nx2 ny2
+    lassign [paint_bbox [list -1000 $cut 1000 1000]] px1 py1 px2 py2
     set x1 [expr {min($nx1, $px1) - $ring_clearance}]
     set x2 [expr {max($nx2, $px2) + $ring_clearance}]
     set n_ring [draw_guard_ring p [list $x1 [expr {$ny1 - $ring_clearance}] $x2 [expr {$n_top + $ring_clearance}]] $ring_width]
