@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 
 MODEL := $(wildcard model/*.tcl)
 
-.PHONY: all layouts netlists unit layout-tests model-tests energy-study energy-doc test pictures clean
+.PHONY: all layouts netlists unit layout-tests model-tests bench-tests energy-study energy-doc test pictures clean
 
 all: layouts netlists
 
@@ -25,7 +25,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@
 
-unit: layout-tests model-tests
+unit: layout-tests model-tests bench-tests
 
 # The layout tests run inside Magic, whose own chatter goes to the log.
 layout-tests: all
@@ -40,6 +40,15 @@ model-tests:
 	@rm -f build/test/model.result; TEST_SUITE=model tclsh tests/all.tcl > build/test/model.log 2>&1; \
 	status=$$?; \
 	if [ -f build/test/model.result ]; then cat build/test/model.result; else tail -20 build/test/model.log; fi; \
+	exit $$status
+
+# The benches' hand checks run on the netlists that signoff extracts.
+bench-tests: all
+	@mkdir -p build/test
+	@signoff extract signoff/primitives.toml cap_array transmission_gate > build/test/extract.log 2>&1 || { cat build/test/extract.log; exit 1; }
+	@rm -f build/test/bench.result; TEST_SUITE=bench tclsh tests/all.tcl > build/test/bench.log 2>&1; \
+	status=$$?; \
+	if [ -f build/test/bench.result ]; then cat build/test/bench.result; else tail -20 build/test/bench.log; fi; \
 	exit $$status
 
 # The energy study, rerun and held against the generated files in doc/

@@ -1,3 +1,3 @@
 lappend auto_path [file join [file dirname [info script]] .. lib]
 package require matched
-matched::current_mirror -name current_mirror -width 2.0 -length 1.0 -fingers 4 -ratio 1
+matched::current_mirror -name current_mirror -width 3.0 -length 6.0 -fingers 4 -ratio 1

@@ -1,3 +1,3 @@
 lappend auto_path [file join [file dirname [info script]] .. lib]
 package require matched
-matched::device_pair -name nmos_pair -type n -width 1.0 -length 0.5 -fingers 4 -guard 1
+matched::device_pair -name nmos_pair -type n -width 6.0 -length 3.0 -fingers 4 -guard 1

@@ -5,7 +5,7 @@ if {[info commands clock] eq "" && [info commands orig_clock] ne ""} {
     interp alias {} clock {} orig_clock
 }
 
-# The layout suite runs inside Magic, the model suite in tclsh.
+# The layout suite runs inside Magic, the model and bench suites in tclsh.
 set suite layout
 if {[info exists ::env(TEST_SUITE)]} {
     set suite $::env(TEST_SUITE)
@@ -15,8 +15,9 @@ set root [file dirname $here]
 switch -- $suite {
     layout {set testdir $here}
     model {set testdir [file join $here model]}
+    bench {set testdir [file join $here bench]}
     default {
-        puts stderr "tests: unknown suite '$suite' (layout or model)"
+        puts stderr "tests: unknown suite '$suite' (layout, model or bench)"
         exit 1
     }
 }
@@ -57,7 +58,7 @@ if {[file exists $pending]} {
         if {![string match tests:* $line]} {
             continue
         }
-        if {![regexp {^tests:(layout|model):(\S+)\s+\S} $line -> row_suite name]} {
+        if {![regexp {^tests:(layout|model|bench):(\S+)\s+\S} $line -> row_suite name]} {
             lappend malformed [lindex [split $line] 0]
         } elseif {$row_suite eq $suite} {
             lappend misses $name
@@ -69,7 +70,7 @@ if {[file exists $pending]} {
 set report [list "$suite tests: $passed passed, $failed failed"]
 set status 0
 foreach row $malformed {
-    lappend report "tests: pending row $row is not tests:layout:NAME or tests:model:NAME with a reason"
+    lappend report "tests: pending row $row is not tests:SUITE:NAME (layout, model or bench) with a reason"
     set status 1
 }
 foreach name $names {

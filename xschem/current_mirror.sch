@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MREF
-L=1
-W=8
+L=6
+W=12
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -23,8 +23,8 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=lMREFIREF-200 lab=IREF}
 C {devices/lab_pin.sym} 20 30 0 1 {name=lMREFVSS2030 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lMREFVSS200 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MOUT
-L=1
-W=8
+L=6
+W=12
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MA
-L=0.5
-W=4
+L=3
+W=24
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -23,8 +23,8 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=lMAGA-200 lab=GA}
 C {devices/lab_pin.sym} 20 30 0 1 {name=lMAS2030 lab=S}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lMAVDD200 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MB
-L=0.5
-W=4
+L=3
+W=24
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
