@@ -4,25 +4,26 @@ cap_ratio: groups A and B of cap_array seen from the shared top plate
 * bottom plate is pulsed from 0 to the supply and back, then group B's, and
 * each step of the top plate is that group's share of the top plate's total
 * capacitance, so the ratio of the two steps is C_A / C_B. Both steps start
-* from the same state, which keeps the integration's own error out of the
-* ratio (a staircase, B on top of A, read 0.45 ppm low on the first step).
+* from the same state, so the leak below moves them alike.
 xdut top a b dtop dbot cap_array
 va a 0 pwl(0 0 1u 0 1.01u {vdd} 2u {vdd} 2.01u 0)
 vb b 0 pwl(0 0 3u 0 3.01u {vdd} 4u {vdd} 4.01u 0)
 vdt dtop 0 dc 0
 vdb dbot 0 dc 0
-* A leak of 1e15 ohm gives the floating top plate its DC point. It moves
-* the steps by about 3e-9 of their size.
+* A leak of 1e15 ohm gives the floating top plate its DC point.
 rleak top 0 1e15
 
 .control
 set num_threads=1
 set numdgt=9
 tran 10n 5u
-meas tran before_a find v(top) at=0.9u
-meas tran after_a find v(top) at=1.9u
-meas tran before_b find v(top) at=2.9u
-meas tran after_b find v(top) at=3.9u
+* Read on an even time grid, because a measure keeps only seven digits.
+linearize v(top)
+let grid = time[1] - time[0]
+let before_a = v(top)[0.9u/grid]
+let after_a = v(top)[1.9u/grid]
+let before_b = v(top)[2.9u/grid]
+let after_b = v(top)[3.9u/grid]
 let step_a = after_a - before_a
 let step_b = after_b - before_b
 let step_a_mv = step_a*1000
