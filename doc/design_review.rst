@@ -4,7 +4,7 @@ Design review table
 
 This table holds the findings against the plan of the split-threshold SAR ADC and its layout library. Each row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Later work fills in its own rows.
 
-Nothing of the ADC is built yet. The repository holds the sign-off spine, the capacitor primitives (unit_cap, cap_array, guard_ring and nwell_guard_ring), the MOS primitives (nmos_pair, pmos_pair, current_mirror and transmission_gate) and the behavioural model with its measurement code. A "covered by" cell says "not built yet" and names the block and bench that will carry the finding, and where the measurement code already carries part of it, the cell names the unit tests in tests/model.
+Nothing of the ADC is built yet. The repository holds the sign-off spine, the capacitor primitives (unit_cap, cap_array, guard_ring and nwell_guard_ring), the MOS primitives (nmos_pair, pmos_pair, current_mirror and transmission_gate) with their benches, and the behavioural model with its measurement code. A "covered by" cell says "not built yet" and names the block and bench that will carry the finding, and where the measurement code already carries part of it, the cell names the unit tests in tests/model.
 
 Findings of the design review
 =============================
@@ -44,7 +44,7 @@ The findings below come from the design review of the architecture. Each case th
      - A W 10 um gate of nfet_01v8 and pfet_01v8 at ss, 1.62 V and −40 C shows 101 kOhm at 0.9 V input. At ss_hot a 9 um gate alone limits ENOB to 8.5 through signal-dependent tracking error.
      - serious
      - A bootstrapped nMOS sampling switch after Section V of "A SAR ADC with an Efficient Threshold Voltage Generation". The transmission_gate primitive keeps its row with lvt devices (1.7 kOhm at W 10 um, ss_cold).
-     - The transmission_gate instance is drawn with nfet_01v8_lvt and pfet_01v8_lvt at L 0.35 um and W 10 um each (4 fingers of 2.5 um, layout/transmission_gate.tcl), and passes drc, lvs and pex in ``signoff run signoff/primitives.toml`` (commit 4b5473a). Not built yet: its switch_resistance bench, the run at the crossing corners, and the sampling switch block bench (tracking error, ss_hot and ss_cold).
+     - The transmission_gate instance is drawn with nfet_01v8_lvt and pfet_01v8_lvt at L 0.35 um and W 10 um each (4 fingers of 2.5 um, layout/transmission_gate.tcl), and passes drc, lvs and pex in ``signoff run signoff/primitives.toml``. Its switch_resistance bench reads at most 1234 Ohm at ss_hot in that run and 1916 Ohm at ss_cold (0.9 V input) in ``signoff sim signoff/primitives_crossings.toml switch_resistance --corner ss_cold``, both at commit 5af5505, against the 2500 Ohm limit. Not built yet: the sampling switch block bench (tracking error, ss_hot and ss_cold).
    * - R5
      - The all-ones linearity conversion breaks under comparator offset.
      - VIN = V_REF − 0.5 LSB leaves 6.6 mV of margin on the last decisions, while a small pMOS pair has 7.5 to 15 mV of offset sigma. About one sample in five resolves a late bit to 0, the step is not measured and the run voids.
@@ -86,7 +86,7 @@ The findings below come from the design review of the architecture. Each case th
      - With that ring in place the guard-ring fault would still pass DRC.
      - moderate
      - device_pair calls the generator with guard 0 and draws the ring itself.
-     - device_pair, current_mirror and transmission_gate call Magic's generator one finger at a time with guard 0 (lib/matched/mos.tcl) and draw their rings with draw_guard_ring. In tests/mos.test the pair drawn with -guard 0 breaks Magic's tap rules (LU.2 for the n pair, LU.3 and nwell.4 for the p pair). Not built yet: the guard_ring_removed fault, which comes with the primitives' benches.
+     - device_pair, current_mirror and transmission_gate call Magic's generator one finger at a time with guard 0 (lib/matched/mos.tcl) and draw their rings with draw_guard_ring. In tests/mos.test the pair drawn with -guard 0 breaks Magic's tap rules (LU.2 for the n pair, LU.3 and nwell.4 for the p pair). The [[fault]] guard_ring_removed (tests/faults/guard_ring_removed.patch) draws nmos_pair and pmos_pair with -guard 0, and ``signoff run signoff/primitives.toml`` at commit 5af5505 catches it by LU.2 on nmos_pair.
 
 Cases from a second reading
 ===========================

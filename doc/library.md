@@ -57,7 +57,7 @@ Routing follows the unit grid:
 - The top plates are joined by a met4 bar over each core column and one join bar in the middle channel. No top-plate metal runs along a track, and every bar crosses each track of an inner channel once, so each group sees the same overlap with the top plate.
 - A dummy inside the core keeps the shared top plate, so that the grid stays regular, and adds a fixed capacitance from TOP to DUMMY_BOTTOM.
 
-The map decides how evenly the extracted top-plate parasitics fall on the groups. A unit beside the dummy ring couples less to TOP than a unit in the middle, because its neighbour's top plate is DUMMY_TOP. With the map ABBA, BAAB, BAAB, ABBA, group A holds the four corners and the four inner places and group B all the other edge places, and the extraction gives 11.38 fF from A to TOP against 11.06 fF from B to TOP. That is about 1850 ppm of the 8-unit group and alone would break the cap_ratio row (1000 ppm). The checkerboard ABAB, BABA, ABAB, BABA gives both groups two corners and the same number of edge places, and the two parasitics come out equal (11.22 fF each). The sign-off instance therefore uses the checkerboard. These figures come from `signoff extract signoff/primitives.toml cap_array` (Magic's extraction, which takes no corner) at commit ec6e93d, with the map of layout/cap_array.tcl set to each of the two maps in turn. The unit is 20.28 fF by the kit's model (2 fF/um2 of area and 0.38 fF/um of perimeter, as in the xschem symbol).
+The map decides how evenly the extracted top-plate parasitics fall on the groups. A unit beside the dummy ring couples less to TOP than a unit in the middle, because its neighbour's top plate is DUMMY_TOP. With the map ABBA, BAAB, BAAB, ABBA, group A holds the four corners and the four inner places and group B all the other edge places, and the extraction gives 11.38 fF from A to TOP against 11.06 fF from B to TOP. That is about 1850 ppm of the 8-unit group and alone would break the cap_ratio row (1000 ppm). The checkerboard ABAB, BABA, ABAB, BABA gives both groups two corners and the same number of edge places, and the two parasitics come out equal (11.22 fF each). The sign-off instance therefore uses the checkerboard. These figures come from `signoff extract signoff/primitives.toml cap_array` (Magic's extraction, which takes no corner) at commit ec6e93d, with the map of layout/cap_array.tcl set to each of the two maps in turn. The unit is 19.85 fF at tt in the kit's continuous model, which signoff simulates: 2 fF/um2 over a capm that the model grows by 0.15 um on each side, 3.15 x 3.15 um.
 
 ![cap_array](cap_array.png)
 
@@ -116,7 +116,7 @@ A matched pair of nfet_01v8 or pfet_01v8 devices with a common source, interdigi
 | S | met2 | common source |
 | VSS (n) or VDD (p) | met1 | the ring, which is the body; absent with -guard 0 |
 
-The routing is drawn so that the two drains see nearly the same wiring. A's gate contacts and B's drain strap are at the top, and B's gate contacts and A's drain strap at the bottom, at the same levels. The four straps have one length, set by the active part of the row. The source strap runs over the middle of the channel. Each drain strap therefore lies beside the other device's gate strap, and each drain column passes under the other device's gate strap. In the extraction of the sign-off instance (`signoff extract signoff/primitives.toml nmos_pair`, commit 4b5473a), the wiring capacitance summed over all neighbours is 2.249 fF on DA and 2.221 fF on DB, and DA to GB (0.857 fF) equals DB to GA (0.858 fF). The gates differ more (GA 2.825 fF, GB 2.666 fF). The dummies' gate contacts, which are on S, sit in the top row next to the GA strap. The pmos_pair gives 2.287 fF and 2.258 fF on the drains.
+The routing is drawn so that the two drains see nearly the same wiring. A's gate contacts and B's drain strap are at the top, and B's gate contacts and A's drain strap at the bottom, at the same levels. The four straps have one length, set by the active part of the row. The source strap runs over the middle of the channel. Each drain strap therefore lies beside the other device's gate strap, and each drain column passes under the other device's gate strap. In the extraction of the sign-off instance (`signoff extract signoff/primitives.toml nmos_pair pmos_pair`, commit 2d4ee78), the wiring capacitance summed over all neighbours is 7.711 fF on DA and 7.703 fF on DB, and DA to GB (3.008 fF) equals DB to GA (3.009 fF). The gates differ more (GA 12.853 fF, GB 12.687 fF). The dummies' gate contacts, which are on S, sit in the top row next to the GA strap. The pmos_pair gives 8.194 fF and 8.186 fF on the drains.
 
 Without its ring (-guard 0) the pair has no tap. Magic's full DRC then reports LU.2 on the n pair and LU.3 and nwell.4 on the p pair, and the body port is gone (tests/mos.test). A caller that puts the pair inside a ring of its own must supply the tap.
 
@@ -168,7 +168,7 @@ An nfet and a pfet in parallel between A and B, with complementary gates, in the
 | VDD | met1 | the n ring (pfet body) |
 | VSS | met1 | the p ring (nfet body) |
 
-The sign-off instance uses the lvt flavour. Finding R4 of the design review shows a W 10 um gate of regular devices at 101 kOhm with a 0.9 V input at ss, 1.62 V and −40 C, and the lvt pair at 1.7 kOhm. The switch_resistance bench, which will measure this instance, is not written yet.
+The sign-off instance uses the lvt flavour. Finding R4 of the design review shows a W 10 um gate of regular devices at 101 kOhm with a 0.9 V input at ss, 1.62 V and −40 C, and the lvt pair at 1.7 kOhm. The switch_resistance bench measures 1.92 kOhm at that crossing on the extracted instance (see the datasheet below).
 
 ![transmission_gate](transmission_gate.png)
 
@@ -180,14 +180,120 @@ The sign-off instance uses the lvt flavour. Finding R4 of the design review show
 | cap_array | layout/cap_array.tcl | groups A and B, 8 units each, checkerboard 4 x 4 core in a dummy ring (36 units) |
 | guard_ring | layout/guard_ring.tcl | p+ ring round an empty 10 x 10 um box |
 | nwell_guard_ring | layout/nwell_guard_ring.tcl | n+ ring in nwell round an empty 10 x 10 um box |
-| nmos_pair | layout/nmos_pair.tcl | nfet_01v8 pair, ABBA, 4 fingers each of W 1 um and L 0.5 um, in a p+ ring |
-| pmos_pair | layout/pmos_pair.tcl | pfet_01v8 pair, ABBA, 4 fingers each of W 1 um and L 0.5 um, in an n+ ring |
-| current_mirror | layout/current_mirror.tcl | 1:1 nfet_01v8 mirror, 4 fingers each of W 2 um and L 1 um |
+| nmos_pair | layout/nmos_pair.tcl | nfet_01v8 pair, ABBA, 4 fingers each of W 6 um and L 3 um (W 24 um), in a p+ ring |
+| pmos_pair | layout/pmos_pair.tcl | pfet_01v8 pair, ABBA, 4 fingers each of W 6 um and L 3 um (W 24 um), in an n+ ring |
+| current_mirror | layout/current_mirror.tcl | 1:1 nfet_01v8 mirror, 4 fingers each of W 3 um and L 6 um (W 12 um) |
 | transmission_gate | layout/transmission_gate.tcl | nfet_01v8_lvt and pfet_01v8_lvt, L 0.35 um, 4 fingers of 2.5 um each (W 10 um) |
 
-Each has an xschem schematic of the same name in xschem/. In `signoff run signoff/primitives.toml` at commit 4b5473a, drc, lvs and pex pass on all eight cells except lvs on the two rings (below). The areas are 56.75 um2 (nmos_pair), 59.51 um2 (pmos_pair), 80.44 um2 (current_mirror) and 87.63 um2 (transmission_gate). `make pictures` writes the pictures above from the layouts (Magic writes the GDS, doc/render_layout.py draws it with KLayout's layer colours).
+Each has an xschem schematic of the same name in xschem/. In `signoff run signoff/primitives.toml` at commit 5af5505, drc, lvs and pex pass on all eight cells except lvs on the two rings (below), and the areas are those of the datasheet. The pairs and the mirror were first drawn at 4 fingers of W 1 um and L 0.5 um (pairs) and of W 2 um and L 1 um (mirror). With those sizes the Monte Carlo rows read 20.1 mV (pair_offset) and 12.0 % (mirror_ratio) at three sigma (`signoff sim signoff/primitives.toml pair_offset` and `mirror_ratio` at tt, on the layouts of commit ff0d82c), against limits of 3 mV and 2 %, so both were made larger. A larger gate area lowers the threshold mismatch, and the mirror's longer gate also raises its overdrive at 20 uA. `make pictures` writes the pictures above from the layouts (Magic writes the GDS, doc/render_layout.py draws it with KLayout's layer colours).
 
 Signoff's LVS refuses an analog cell whose schematic holds no device, and a ring round an empty box holds none. Until that changes, the two rings stay on the pending list and tests/guard_ring.test stands in. It extracts each ring with Magic and checks that the netlist holds the one port and no device, and that the tap, the met1 strap and (for the n ring) the nwell close round the box.
+
+## Benches
+
+The benches in benches/ are plain ngspice decks that signoff runs on the extracted cells. Each prints its figures as "name = value".
+
+| bench | cell | what it does | figures |
+|---|---|---|---|
+| cap_ratio | cap_array | The top plate floats. Group A's bottom plate is pulsed from 0 to VDD and back, then group B's, with the dummies held at ground. The ratio of the two top-plate steps is C_A / C_B. | error_ppm (magnitude), signed_error_ppm, step_a_mv, step_b_mv |
+| switch_resistance | transmission_gate | EN at VDD and ENB at ground. A sits 5 mV above and B 5 mV below a level swept from 0 to 1.2 V in 0.1 V steps. R is the 10 mV across over the current into A. | ron_ohm, current_ua and level_v at each level |
+| pair_offset | nmos_pair | Both devices diode-connected, each fed 10 uA. The offset is V(GA) − V(GB). | offset_mv, vgs_v |
+| mirror_ratio | current_mirror | 20 uA into IREF, and IOUT held at V(IREF) by a follower. The error is I(IOUT) / 20 uA − 1. | error_pct, vgs_v |
+
+The cap_ratio bench pulses each group from the same state, so the 1e15 Ohm leak that gives the top plate its DC point moves both steps alike (a staircase, B stepped on top of A, reads 0.006 ppm from the leak). The steps are read from the waveform on an even time grid, because ngspice keeps only seven digits of a measure, which alone is 0.5 ppm of a step. pair_offset and mirror_ratio take 20 Monte Carlo samples at tt, as the specification asks.
+
+The bench suite (`make bench-tests`, tests/bench) holds two of the benches against hand calculations at tt, 27 C and 1.8 V. It runs the decks with ngspice on the netlists of `signoff extract`.
+
+- cap_ratio: each group's capacitance to TOP is summed from the extracted netlist, the MIM units sized by the kit's model and every wiring capacitor between TOP and that group added. A step must equal VDD times the group's share of all capacitance on TOP within 10 ppm, and the signed error must agree within 0.05 ppm plus 100 ppm of its value. On the sign-off array both steps read 891.47 mV and the hand values give C_A = C_B = 169.98 fF of 343.22 fF on TOP. A hand-written case in which group A has 1 fF more wiring to TOP (tests/cases/cap_array_skewed.spice) must read about +24,000 ppm, so a swapped group shows as a change of sign and a factor of 2 moves every step.
+- switch_resistance: a separate operating point with 0.605 V on A and 0.595 V on B (tests/cases/switch_point.sp) gives the current into A and out of B. These agree within 1 ppm, and 10 mV over that current (251.6 Ohm at tt) must equal the bench's ron_ohm at 0.6 V within 10 ppm.
+
+The hand checks' own code (benches/handcheck.tcl) has cases of its own in tests/bench/handcheck.test: a garbled or missing figure, a kit parameter that is garbled or absent, a MIM unit without a size, a garbled capacitor, a difference just inside and just past the tolerance on both sides, a missing netlist and a deck that ngspice refuses.
+
+## Datasheet
+
+Every figure below comes from one of two runs at commit 5af5505:
+
+- S: `signoff run signoff/primitives.toml`, at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, slow passives) and ff_cold (1.98 V, −40 C, fast passives), with Monte Carlo at tt.
+- X: `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME`, once for each bench at each crossing corner, outside CI.
+
+Areas and wiring capacitances come from S, which extracts without a corner. A wiring capacitance is the sum over all nets of the cell.
+
+| cell | area (um2) | wiring (fF) |
+|---|---|---|
+| unit_cap | 16.52 | 2.37 |
+| cap_array | 1371.53 | 127.37 |
+| guard_ring | 131.10 | 0.00 |
+| nwell_guard_ring | 133.63 | 11.19 |
+| nmos_pair | 367.05 | 33.90 |
+| pmos_pair | 375.36 | 88.07 |
+| current_mirror | 406.38 | 22.87 |
+| transmission_gate | 87.63 | 16.40 |
+
+### cap_array
+
+| figure | tt | ss_hot | ff_cold | limit | run |
+|---|---|---|---|---|---|
+| cap_ratio error_ppm | 3.3e-9 | 8.0e-9 | 3.3e-8 | at most 1000 | S |
+| top-plate step of one group (mV) | 891.47 | 803.44 | 978.95 | | S |
+
+The two groups have equal extracted capacitance (11.22 fF of wiring each), so the error that the bench prints is the simulator's rounding. unit_cap, guard_ring, nwell_guard_ring and pmos_pair have no bench in the specification.
+
+### transmission_gate
+
+On-resistance (Ohm) at 10 mV across, EN at VDD:
+
+| level (V) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low |
+|---|---|---|---|---|---|
+| 0.0 | 141 | 230 | 93 | 124 | 199 |
+| 0.1 | 150 | 250 | 98 | 136 | 215 |
+| 0.2 | 161 | 276 | 103 | 151 | 235 |
+| 0.3 | 176 | 310 | 109 | 171 | 258 |
+| 0.4 | 195 | 355 | 117 | 201 | 286 |
+| 0.5 | 220 | 413 | 128 | 248 | 321 |
+| 0.6 | 252 | 490 | 141 | 332 | 367 |
+| 0.7 | 292 | 602 | 156 | 514 | 432 |
+| 0.8 | 350 | 786 | 176 | 1013 | 530 |
+| 0.9 | 442 | 1066 | 203 | 1916 | 681 |
+| 1.0 | 597 | 1234 | 246 | 1514 | 839 |
+| 1.1 | 778 | 1123 | 317 | 1075 | 845 |
+| 1.2 | 763 | 966 | 434 | 835 | 758 |
+| largest | 778 | 1234 | 434 | 1916 | 845 |
+| run | S | S | S | X | X |
+
+The limit is 2500 Ohm at every level. The largest value falls where neither device has much overdrive, and at ss_cold it reaches 77 % of the limit at 0.9 V.
+
+### nmos_pair
+
+| figure | value | limit | run |
+|---|---|---|---|
+| offset, three sigma of 20 samples at tt | 2.22 mV | at most 3 (stretch) | S |
+| offset, sigma and range of the samples at tt | 0.736 mV, −1.54 to 1.18 mV | | S |
+| gate voltage at 10 uA, tt | 0.634 V | | S |
+
+### current_mirror
+
+| figure | value | limit | run |
+|---|---|---|---|
+| ratio error, three sigma of 20 samples at tt | 1.11 % | at most 2 (stretch) | S |
+| ratio error, sigma and range of the samples at tt | 0.343 %, −0.31 to 0.84 % | | S |
+| gate voltage at 20 uA, tt | 0.830 V | | S |
+
+## Crossing corners
+
+signoff/primitives_crossings.toml includes the primitives' configuration and the locked crossing limits, and adds the corners ss_cold (1.62 V, −40 C, slow passives), ff_hot_low (1.62 V, 125 C, fast passives), ss_fast_passives (ss devices, 1.62 V, 125 C, fast passives) and ff_slow_passives (ff devices, 1.98 V, −40 C, slow passives). Every bench was run once at each of the five crossing corners (run X). Every row is met at every crossing corner, and nothing was mended.
+
+| bench | tt | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives | limit |
+|---|---|---|---|---|---|---|
+| cap_ratio error_ppm | 3.3e-9 | 8.0e-9 | 1.7e-8 | 1.7e-8 | 1.2e-8 | at most 1000 |
+| switch_resistance, largest ron_ohm | 778 | 1916 | 845 | 1234 | 434 | at most 2500 |
+| pair_offset, three sigma (mV) | 2.22 | 2.22 | 2.21 | 2.21 | 2.22 | at most 3 (stretch) |
+| mirror_ratio, three sigma (%) | 1.11 | 1.33 | 0.91 | 0.89 | 1.35 | at most 2 (stretch) |
+
+The transmission gate has no resistor or MIM in its path, so ss_fast_passives repeats ss_hot and ff_slow_passives repeats ff_cold, level for level. The pair's offset hardly moves with the corner, because at 10 uA the threshold mismatch dominates it.
+
+## The guard-ring fault
+
+The [[fault]] guard_ring_removed in signoff/primitives.toml applies tests/faults/guard_ring_removed.patch, which draws nmos_pair and pmos_pair with -guard 0, and rebuilds the layouts with `make layouts`. It must fail the primitives' drc. In run S it was caught by Magic's LU.2 (N-diff farther than 15 um from a P-tap) on nmos_pair, at 11 places.
 
 ## Layout tests
 
