@@ -44,6 +44,17 @@ test cap-ratio-skewed-sign "the skewed case reads A larger than B, by about 24,0
     expr {$signed > 23900 && $signed < 24100}
 } -result 1
 
+# With A and B exchanged in the subcircuit's ports, B is the larger group and
+# the magnitude must still come out positive.
+test cap-ratio-skewed-reversed "the skewed case with its groups exchanged reads B larger, and error_ppm is the magnitude" -body {
+    set text [bench_helpers::read_file [bench_helpers::path tests cases cap_array_skewed.spice]]
+    set text [string map {".subckt cap_array TOP A B " ".subckt cap_array TOP B A "} $text]
+    set netlist [bench_helpers::write cap_array_reversed.spice $text]
+    set figures [bench_helpers::run {benches cap_ratio.sp} [list $netlist] cap_ratio_reversed]
+    set signed [handcheck::figure $figures signed_error_ppm]
+    list [expr {$signed > -23500 && $signed < -23350}] [handcheck::within [handcheck::figure $figures error_ppm] [expr {-$signed}] 1e-6]
+} -result {1 1}
+
 # SWITCH RESISTANCE
 test switch-resistance-levels "switch_resistance prints one on-resistance at each level from 0 to 1.2 V" -body {
     set figures [bench_helpers::run {benches switch_resistance.sp} {build extracted transmission_gate.spice} switch_levels]

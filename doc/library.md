@@ -204,7 +204,7 @@ The cap_ratio bench pulses each group from the same state, so the 1e15 Ohm leak 
 
 The bench suite (`make bench-tests`, tests/bench) holds two of the benches against hand calculations at tt, 27 C and 1.8 V. It runs the decks with ngspice on the netlists of `signoff extract`.
 
-- cap_ratio: each group's capacitance to TOP is summed from the extracted netlist, the MIM units sized by the kit's model and every wiring capacitor between TOP and that group added. A step must equal VDD times the group's share of all capacitance on TOP within 10 ppm, and the signed error must agree within 0.05 ppm plus 100 ppm of its value. On the sign-off array both steps read 891.47 mV and the hand values give C_A = C_B = 169.98 fF of 343.22 fF on TOP. A hand-written case in which group A has 1 fF more wiring to TOP (tests/cases/cap_array_skewed.spice) must read about +24,000 ppm, so a swapped group shows as a change of sign and a factor of 2 moves every step.
+- cap_ratio: each group's capacitance to TOP is summed from the extracted netlist, the MIM units sized by the kit's model and every wiring capacitor between TOP and that group added. A step must equal VDD times the group's share of all capacitance on TOP within 10 ppm, and the signed error must agree within 0.05 ppm plus 100 ppm of its value. On the sign-off array both steps read 891.47 mV and the hand values give C_A = C_B = 169.98 fF of 343.22 fF on TOP. A hand-written case in which group A has 1 fF more wiring to TOP (tests/cases/cap_array_skewed.spice) must read about +24,000 ppm, and about −23,400 ppm with A and B exchanged in its ports, where error_ppm must still be the magnitude. A swapped group shows as a change of sign, and a factor of 2 moves every step.
 - switch_resistance: a separate operating point with 0.605 V on A and 0.595 V on B (tests/cases/switch_point.sp) gives the current into A and out of B. These agree within 1 ppm, and 10 mV over that current (251.6 Ohm at tt) must equal the bench's ron_ohm at 0.6 V within 10 ppm.
 
 The hand checks' own code (benches/handcheck.tcl) has cases of its own in tests/bench/handcheck.test: a garbled or missing figure, a kit parameter that is garbled or absent, a MIM unit without a size, a garbled capacitor, a difference just inside and just past the tolerance on both sides, a missing netlist and a deck that ngspice refuses.
