@@ -83,12 +83,15 @@ proc handcheck::capacitors {netlist mim} {
 }
 
 # Capacitance between two nodes, or from one node to every other node.
-proc handcheck::between {capacitors node {other *}} {
+proc handcheck::between {capacitors node {other ""}} {
     set total 0.0
     foreach capacitor $capacitors {
         lassign $capacitor first second farads
-        if {($first eq $node && [string match $other $second] && $second ne $node)
-                || ($second eq $node && [string match $other $first] && $first ne $node)} {
+        if {$first eq $second} {
+            continue
+        }
+        if {($first eq $node && ($other eq "" || $second eq $other))
+                || ($second eq $node && ($other eq "" || $first eq $other))} {
             set total [expr {$total + $farads}]
         }
     }
@@ -102,8 +105,8 @@ proc handcheck::within {measured expected relative {absolute 0.0}} {
 
 # RUNS
 # Runs a bench deck on one netlist at the kit's typical corner, 27 C and the
-# given supply, the way signoff runs it: the deck's title, the models, the
-# netlist, the supply parameter, then the rest of the deck.
+# given supply. The run's deck is the bench's title, the models, the netlist
+# and the supply parameter, then the rest of the bench.
 proc handcheck::run_deck {deck netlist dir {vdd 1.8}} {
     set pdk_root $::env(PDK_ROOT)
     set combined [file join $pdk_root sky130A libs.tech combined]
