@@ -214,7 +214,7 @@ The hand checks' own code (benches/handcheck.tcl) has cases of its own in tests/
 Every figure below comes from one of two runs at commit 5af5505:
 
 - S: `signoff run signoff/primitives.toml`, at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, slow passives) and ff_cold (1.98 V, −40 C, fast passives), with Monte Carlo at tt.
-- X: `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME`, once for each bench at each crossing corner, outside CI.
+- X: `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME`, once for each bench at each crossing corner, outside CI. It prints the samples' sigma and range, which S leaves out, and at tt it gives the same three-sigma figures as S.
 
 Areas and wiring capacitances come from S, which extracts without a corner. A wiring capacitance is the sum over all nets of the cell.
 
@@ -267,16 +267,16 @@ The limit is 2500 Ohm at every level. The largest value falls where neither devi
 | figure | value | limit | run |
 |---|---|---|---|
 | offset, three sigma of 20 samples at tt | 2.22 mV | at most 3 (stretch) | S |
-| offset, sigma and range of the samples at tt | 0.736 mV, −1.54 to 1.18 mV | | S |
-| gate voltage at 10 uA, tt | 0.634 V | | S |
+| offset, sigma and range of the samples at tt | 0.736 mV, −1.54 to 1.18 mV | | X at tt |
+| gate voltage at 10 uA, tt | 0.634 V | | X at tt |
 
 ### current_mirror
 
 | figure | value | limit | run |
 |---|---|---|---|
 | ratio error, three sigma of 20 samples at tt | 1.11 % | at most 2 (stretch) | S |
-| ratio error, sigma and range of the samples at tt | 0.343 %, −0.31 to 0.84 % | | S |
-| gate voltage at 20 uA, tt | 0.830 V | | S |
+| ratio error, sigma and range of the samples at tt | 0.343 %, −0.31 to 0.84 % | | X at tt |
+| gate voltage at 20 uA, tt | 0.830 V | | X at tt |
 
 ## Crossing corners
 
