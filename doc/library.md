@@ -215,6 +215,7 @@ Every figure below comes from one of two runs at commit 5af5505:
 
 - S: `signoff run signoff/primitives.toml`, at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, slow passives) and ff_cold (1.98 V, −40 C, fast passives), with Monte Carlo at tt.
 - X: `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME`, once for each bench at each crossing corner, outside CI. It prints the samples' sigma and range, which S leaves out, and at tt it gives the same three-sigma figures as S.
+- M: `signoff sim signoff/primitives.toml BENCH --corner tt --samples 300` for pair_offset and mirror_ratio, outside CI, at commit a28d041 (the same layouts and benches).
 
 Areas and wiring capacitances come from S, which extracts without a corner. A wiring capacitance is the sum over all nets of the cell.
 
@@ -269,6 +270,7 @@ The limit is 2500 Ohm at every level. The largest value falls where neither devi
 | offset, three sigma of 20 samples at tt | 2.22 mV | at most 3 (stretch) | S |
 | offset, sigma and range of the samples at tt | 0.736 mV, −1.54 to 1.18 mV | | X at tt |
 | gate voltage at 10 uA, tt | 0.634 V | | X at tt |
+| offset, three sigma and sigma of 300 samples at tt | 1.73 mV, 0.584 mV | | M |
 
 ### current_mirror
 
@@ -277,6 +279,9 @@ The limit is 2500 Ohm at every level. The largest value falls where neither devi
 | ratio error, three sigma of 20 samples at tt | 1.11 % | at most 2 (stretch) | S |
 | ratio error, sigma and range of the samples at tt | 0.343 %, −0.31 to 0.84 % | | X at tt |
 | gate voltage at 20 uA, tt | 0.830 V | | X at tt |
+| ratio error, three sigma and sigma of 300 samples at tt | 1.16 %, 0.383 % | | M |
+
+Twenty samples give sigma to about 16 % (one standard error), so the specification's figure can move by that much with the seeds. The 300-sample runs put the pair at 58 % and the mirror at 58 % of their limits.
 
 ## Crossing corners
 
