@@ -148,8 +148,8 @@ test guard_ring-box-short {a box of three numbers is refused} -body {
 
 # MATCHED PAIR
 test device_pair-unknown-option {an unknown option is refused} -body {
-    matched::device_pair -dir $dir -flavour lvt
-} -returnCodes error -match glob -result {*unknown option -flavour*}
+    matched::device_pair -dir $dir -well CS
+} -returnCodes error -match glob -result {*unknown option -well*}
 
 test device_pair-odd-fingers {an odd finger count cannot make ABBA} -body {
     matched::device_pair -dir $dir -fingers 3
@@ -195,6 +195,30 @@ test device_pair-guard-word {a guard that is not 0 or 1 is refused} -body {
     matched::device_pair -dir $dir -guard yes
 } -returnCodes error -match glob -result {*-guard must be 0 or 1*}
 
+test device_pair-unknown-flavour {a flavour other than regular or lvt is refused} -body {
+    matched::device_pair -dir $dir -flavour hvt
+} -returnCodes error -match glob -result {*-flavour must be regular or lvt, got 'hvt'*}
+
+test device_pair-lvt-pfet-short-gate {a pfet_01v8_lvt gate just under its 0.35 um is refused} -body {
+    matched::device_pair -dir $dir -type p -flavour lvt -length 0.34
+} -returnCodes error -match glob -result {*-length must be at least 0.35 um*}
+
+test device_pair-body-of-nmos {an nMOS pair has no nwell to name} -body {
+    matched::device_pair -dir $dir -type n -body CS
+} -returnCodes error -match glob -result {*-body names the nwell of a pMOS pair*}
+
+test device_pair-body-without-ring {a body port without the ring is refused} -body {
+    matched::device_pair -dir $dir -type p -body CS -guard 0
+} -returnCodes error -match glob -result {*-body is the ring's port, so it needs -guard 1*}
+
+test device_pair-body-own-net {a body on one of the pair's own nets is refused} -body {
+    matched::device_pair -dir $dir -type p -body S
+} -returnCodes error -match glob -result {*-body S is one of the cell's own nets (DA, DB, GA, GB, S)*}
+
+test device_pair-body-garbled {a body that is no plain net name is refused} -body {
+    matched::device_pair -dir $dir -type p -body {C S}
+} -returnCodes error -match glob -result {*-body must be a plain net name, got 'C S'*}
+
 # CURRENT MIRROR
 test current_mirror-ratio-not-whole {a ratio of 1.5 is refused} -body {
     matched::current_mirror -dir $dir -ratio 1.5
@@ -217,8 +241,24 @@ test current_mirror-below-kit-width {a finger just under the kit's 0.42 um is re
 } -returnCodes error -match glob -result {*-width must be at least 0.42 um*}
 
 test current_mirror-unknown-option {an unknown option is refused} -body {
-    matched::current_mirror -dir $dir -type p
-} -returnCodes error -match glob -result {*unknown option -type*}
+    matched::current_mirror -dir $dir -flavour lvt
+} -returnCodes error -match glob -result {*unknown option -flavour*}
+
+test current_mirror-unknown-type {a device type other than n or p is refused} -body {
+    matched::current_mirror -dir $dir -type x
+} -returnCodes error -match glob -result {*-type must be n (nfet) or p (pfet)*}
+
+test current_mirror-output-source-own-net {an output source on the mirror's output is refused} -body {
+    matched::current_mirror -dir $dir -output_source IOUT
+} -returnCodes error -match glob -result {*-output_source IOUT is one of the cell's own nets (IREF, IOUT, VSS)*}
+
+test current_mirror-output-source-rail {an output source on the pfet mirror's own rail is refused} -body {
+    matched::current_mirror -dir $dir -type p -output_source VDD
+} -returnCodes error -match glob -result {*-output_source VDD is one of the cell's own nets (IREF, IOUT, VDD)*}
+
+test current_mirror-output-source-garbled {an output source that is no plain net name is refused} -body {
+    matched::current_mirror -dir $dir -output_source 1X
+} -returnCodes error -match glob -result {*-output_source must be a plain net name, got '1X'*}
 
 # TRANSMISSION GATE
 test transmission_gate-unknown-flavour {a flavour other than regular or lvt is refused} -body {

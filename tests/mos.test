@@ -97,6 +97,20 @@ test pair-without-ring {without its ring the pair has no body port} -body {
     helpers::subckt_ports [helpers::extracted_netlist pair_no_ring $dir] pair_no_ring
 } -result {DA DB GA GB S}
 
+test pair-body-port {a pMOS pair with -body has its nwell and ring on a port of that name} -body {
+    matched::device_pair -dir $dir -name pair_body -type p -body CS
+    set netlist [helpers::extracted_netlist pair_body $dir]
+    list [helpers::subckt_ports $netlist pair_body] \
+        [lsort -unique [lmap line [helpers::device_lines $netlist] {lindex $line 4}]]
+} -result {{DA DB GA GB S CS} CS}
+
+test pair-lvt-devices {the lvt flavour draws every finger, dummies too, as nfet_01v8_lvt} -body {
+    matched::device_pair -dir $dir -name pair_lvt -type n -flavour lvt -length 0.26
+    set netlist [helpers::extracted_netlist pair_lvt $dir]
+    set models [lmap line [helpers::device_lines $netlist] {lindex $line 5}]
+    list [llength $models] [lsort -unique $models]
+} -result {10 sky130_fd_pr__nfet_01v8_lvt}
+
 # CURRENT MIRROR
 foreach ratio {1 3} {
     set name mirror_$ratio
@@ -121,6 +135,42 @@ foreach ratio {1 3} {
         helpers::subckt_ports $netlist $name
     } -result {IREF IOUT VSS}
 }
+
+test mirror-pfet-ports {the pfet mirror sits in an n+ ring on VDD} -body {
+    matched::current_mirror -dir $dir -name mirror_p -type p
+    set netlist [helpers::extracted_netlist mirror_p $dir]
+    list [helpers::subckt_ports $netlist mirror_p] \
+        [lsort -unique [lmap line [helpers::device_lines $netlist] {list [lindex $line 4] [lindex $line 5]}]]
+} -result {{IREF IOUT VDD} {{VDD sky130_fd_pr__pfet_01v8}}}
+
+# With -output_source the outputs take their sources from a port of their
+# own, and the row is cut at every change between reference and output.
+test mirror-output-source {a 1:2 pfet mirror with its outputs' sources on X} -body {
+    set result [matched::current_mirror -dir $dir -name mirror_split -type p -ratio 2 -output_source X]
+    set netlist [helpers::extracted_netlist mirror_split $dir]
+    set found {}
+    foreach line [helpers::device_lines $netlist] {
+        lassign $line - first gate second
+        set terminals [lsort [list $first $second]]
+        if {$gate eq "IREF"} {
+            dict incr found $terminals
+        }
+    }
+    list [helpers::subckt_ports $netlist mirror_split] [dict get $result units] [dict get $result breaks] \
+        [lsort -stride 2 $found]
+} -result {{IREF IOUT X VDD} {O R O O R O} {3 5 9 11} {{IOUT X} 8 {IREF VDD} 4}}
+
+test mirror-output-source-centroid {the split mirror keeps reference and output about one centre} -body {
+    set devices [helpers::ext_devices [file join $dir mirror_split.ext]]
+    set reference {}
+    set output {}
+    foreach device $devices {
+        lassign $device - x - gate first second
+        if {$gate ne "IREF"} continue
+        if {"IREF" in [list $first $second]} {lappend reference $x} else {lappend output $x}
+    }
+    expr {abs([tcl::mathop::+ {*}$reference] / [llength $reference] - [tcl::mathop::+ {*}$output] / [llength $output]) < 0.001}
+} -result 1
 
 # TRANSMISSION GATE
 foreach flavour {lvt regular} models {{sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}} {
@@ -159,6 +209,13 @@ foreach arguments {
     {matched::transmission_gate -flavour regular -width 0.42 -length 0.26 -fingers 2}
     {matched::transmission_gate -flavour lvt -width 5.0 -length 0.35 -fingers 2}
     {matched::transmission_gate -flavour regular -width 1.0 -length 0.5 -fingers 8}
+    {matched::device_pair -type p -width 2.5 -length 0.26 -fingers 4 -body CS}
+    {matched::device_pair -type p -width 0.42 -length 0.5 -fingers 8 -order BAAB -body WELL}
+    {matched::device_pair -type n -flavour lvt -width 1.0 -length 0.26 -fingers 4}
+    {matched::device_pair -type p -flavour lvt -width 1.5 -length 0.35 -fingers 4}
+    {matched::current_mirror -type p -width 1.0 -length 1.0 -fingers 4 -ratio 2 -output_source X}
+    {matched::current_mirror -type p -width 0.42 -length 0.5 -fingers 8 -ratio 1}
+    {matched::current_mirror -type n -width 1.0 -length 1.0 -fingers 4 -ratio 3 -output_source SO}
 } {
     set name variant_[incr index]
     test drc-$name "full DRC is clean: $arguments" -body {

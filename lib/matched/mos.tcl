@@ -22,6 +22,10 @@ namespace eval matched {
     variable via2_landing 0.4
     variable metal3_width 0.4
     variable tg_ring_gap 0.6
+    # Shift between the last column of one diffusion and the first of the
+    # next where a row is split: two contact columns, their diffusion
+    # enclosure and the diffusion spacing, with room for the column risers.
+    variable row_break 0.7
 }
 
 # ARGUMENTS
@@ -118,8 +122,11 @@ proc matched::finger_geometry {kind width length side} {
 
 # Draws a row of fingers, each with its gate contact on the side given in
 # sides, with the first column at x and the channel's lower edge at y, and
-# returns its geometry in the cell's um.
-proc matched::mos_row {kind width length sides x y} {
+# returns its geometry in the cell's um. Before each finger index in breaks
+# the diffusion is cut, so that the row holds one column more there: the
+# last column of one diffusion and the first of the next.
+proc matched::mos_row {kind width length sides x y {breaks {}}} {
+    variable row_break
     set row [dict create sides $sides pads {} gates {}]
     foreach side [lsort -unique $sides] {
         set finger [finger_geometry $kind $width $length $side]
@@ -133,17 +140,20 @@ proc matched::mos_row {kind width length sides x y} {
         dict set fingers $side [list [dict get $finger cell] [dict get $finger centre] $dy]
     }
     set x0 [on_grid [expr {$x + $pitch / 2.0}]]
+    set columns [list [expr {$x0 - 0.5 * $pitch}]]
+    set shift 0.0
     set k 0
     foreach side $sides {
+        if {$k in $breaks} {
+            set shift [expr {$shift + $row_break}]
+            lappend columns [expr {$x0 + ($k - 0.5) * $pitch + $shift}]
+        }
         lassign [dict get $fingers $side] cell centre dy
-        set gate [on_grid [expr {$x0 + $k * $pitch}]]
+        set gate [on_grid [expr {$x0 + $k * $pitch + $shift}]]
         place_cell $cell [expr {$gate - $centre}] $dy
         dict lappend row gates $gate
+        lappend columns [expr {$x0 + ($k + 0.5) * $pitch + $shift}]
         incr k
-    }
-    set columns {}
-    for {set k 0} {$k <= [llength $sides]} {incr k} {
-        lappend columns [expr {$x0 + ($k - 0.5) * $pitch}]
     }
     dict set row columns $columns
     return $row
@@ -294,7 +304,8 @@ proc matched::tie_dummies {row} {
     variable column_width
     set h [expr {$column_width / 2.0}]
     set last [expr {[llength [dict get $row gates]] - 1}]
-    foreach finger [list 0 $last] column [list 0 [expr {$last + 1}]] {
+    set end [expr {[llength [dict get $row columns]] - 1}]
+    foreach finger [list 0 $last] column [list 0 $end] {
         set side [lindex [dict get $row sides] $finger]
         set gx [lindex [dict get $row gates] $finger]
         set cx [lindex [dict get $row columns] $column]
@@ -353,19 +364,44 @@ proc matched::mirror_units {reference output} {
     return [concat $left [lreverse $left]]
 }
 
-# Gate and column nets of a row of units with a dummy finger at each end.
-# A dummy has its gate and both columns on the source net, so it carries no
-# current and LVS drops it as a shorted device.
-proc matched::unit_nets {units gate_of drain_of source} {
-    set gates [list $source]
-    set columns [list $source $source]
+# Gate and column nets of a row of units with a dummy finger at each end,
+# and the finger indices before which the diffusion is cut, as {gates
+# columns breaks}. Each unit takes its source from source_of, and the row is
+# cut wherever the source changes. A dummy has its gate and both columns on
+# the source of its neighbour, so it carries no current and LVS drops it as
+# a shorted device.
+proc matched::unit_nets {units gate_of drain_of source_of} {
+    set previous [dict get $source_of [lindex $units 0]]
+    set gates [list $previous]
+    set columns [list $previous $previous]
+    set breaks {}
+    set finger 1
     foreach unit $units {
+        set source [dict get $source_of $unit]
+        if {$source ne $previous} {
+            lappend breaks $finger
+            lappend columns $source
+        }
         lappend gates [dict get $gate_of $unit] [dict get $gate_of $unit]
         lappend columns [dict get $drain_of $unit] $source
+        set previous $source
+        incr finger 2
     }
-    lappend gates $source
-    lappend columns $source
-    return [list $gates $columns]
+    lappend gates $previous
+    lappend columns $previous
+    return [list $gates $columns $breaks]
+}
+
+# A net name of the caller's for a port, which must differ from the cell's
+# own nets.
+proc matched::net_name {caller option value taken} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+        error "$caller: $option must be a plain net name, got '$value'"
+    }
+    if {$value in $taken} {
+        error "$caller: $option $value is one of the cell's own nets ([join $taken {, }])"
+    }
+    return $value
 }
 
 # MATCHED PAIR
@@ -373,10 +409,10 @@ proc matched::device_pair {args} {
     variable build_dir
     variable ring_width
     set caller matched::device_pair
-    set o [options $caller [list -name device_pair -type n -width 1.0 -length 0.5 \
-        -fingers 4 -order ABBA -guard 1 -dir $build_dir] $args]
+    set o [options $caller [list -name device_pair -type n -flavour regular -width 1.0 \
+        -length 0.5 -fingers 4 -order ABBA -guard 1 -body "" -dir $build_dir] $args]
     set name [cell_name $caller [dict get $o -name]]
-    set kind [mos_kind $caller [dict get $o -type] regular]
+    set kind [mos_kind $caller [dict get $o -type] [dict get $o -flavour]]
     lassign [mos_size $caller [list $kind] [dict get $o -width] [dict get $o -length]] width length
     set fingers [whole $caller -fingers [dict get $o -fingers] 1]
     set units [abba_units $caller $fingers [dict get $o -order]]
@@ -384,7 +420,19 @@ proc matched::device_pair {args} {
     set ring_type [expr {[dict get $kind type] eq "n" ? "p" : "n"}]
     set body [expr {$ring_type eq "p" ? "VSS" : "VDD"}]
 
-    lassign [unit_nets $units {A GA B GB} {A DA B DB} S] gate_nets column_nets
+    # A pMOS pair may have its nwell and ring on a net of its own, which the
+    # caller joins to the common source or elsewhere.
+    if {[dict get $o -body] ne ""} {
+        if {[dict get $kind type] ne "p"} {
+            error "$caller: -body names the nwell of a pMOS pair, and an nMOS pair's body is the substrate"
+        }
+        if {!$guard} {
+            error "$caller: -body is the ring's port, so it needs -guard 1"
+        }
+        set body [net_name $caller -body [dict get $o -body] {DA DB GA GB S}]
+    }
+
+    lassign [unit_nets $units {A GA B GB} {A DA B DB} {A S B S}] gate_nets column_nets
     set sides [lmap net $gate_nets {expr {$net eq "GB" ? "bottom" : "top"}}]
 
     set previous [start_cell $caller $name]
@@ -427,14 +475,18 @@ proc matched::device_pair {args} {
 }
 
 # CURRENT MIRROR
+# An nfet_01v8 mirror in a p+ ring on VSS or a pfet_01v8 mirror in an n+ ring
+# on VDD. With -output_source the output devices take their sources from a
+# port of that name, so that a switch can sit between them and the rail,
+# and the row is cut between reference and output units.
 proc matched::current_mirror {args} {
     variable build_dir
     variable ring_width
     set caller matched::current_mirror
-    set o [options $caller [list -name current_mirror -width 2.0 -length 1.0 \
-        -fingers 4 -ratio 1 -dir $build_dir] $args]
+    set o [options $caller [list -name current_mirror -type n -width 2.0 -length 1.0 \
+        -fingers 4 -ratio 1 -output_source "" -dir $build_dir] $args]
     set name [cell_name $caller [dict get $o -name]]
-    set kind [mos_kind $caller n regular]
+    set kind [mos_kind $caller [dict get $o -type] regular]
     lassign [mos_size $caller [list $kind] [dict get $o -width] [dict get $o -length]] width length
     set fingers [whole $caller -fingers [dict get $o -fingers] 1]
     if {$fingers % 4} {
@@ -442,11 +494,18 @@ proc matched::current_mirror {args} {
     }
     set ratio [whole $caller -ratio [dict get $o -ratio] 1]
     set units [mirror_units [expr {$fingers / 2}] [expr {$ratio * $fingers / 2}]]
+    set rail [expr {[dict get $kind type] eq "n" ? "VSS" : "VDD"}]
+    set ring_type [expr {[dict get $kind type] eq "n" ? "p" : "n"}]
+    set output_source $rail
+    if {[dict get $o -output_source] ne ""} {
+        set output_source [net_name $caller -output_source [dict get $o -output_source] [list IREF IOUT $rail]]
+    }
 
-    lassign [unit_nets $units {R G O G} {R IREF O IOUT} VSS] gate_nets column_nets
+    lassign [unit_nets $units {R G O G} {R IREF O IOUT} [dict create R $rail O $output_source]] \
+        gate_nets column_nets breaks
 
     set previous [start_cell $caller $name]
-    set row [mos_row $kind $width $length [lrepeat [llength $gate_nets] top] 0 0]
+    set row [mos_row $kind $width $length [lrepeat [llength $gate_nets] top] 0 0 $breaks]
 
     # GATE AND DIODE
     # The reference drains rise straight into the gate bar.
@@ -455,18 +514,24 @@ proc matched::current_mirror {args} {
 
     # OUTPUT
     set output [column_strap $row $column_nets IOUT bottom 0]
+    set ports [list IREF [list metal1 $bar] IOUT [list metal2 $output]]
+    if {$output_source ne $rail} {
+        lappend ports $output_source [list metal2 [column_strap $row $column_nets $output_source bottom 1]]
+    }
 
     # RING
     tie_dummies $row
     set inner [ring_box]
     lassign $inner ix1 iy1 ix2 iy2
-    columns_to $row $column_nets VSS bottom $iy1
-    draw_guard_ring p $inner $ring_width
+    columns_to $row $column_nets $rail bottom $iy1
+    set ring [draw_guard_ring $ring_type $inner $ring_width]
+    if {$ring_type eq "n"} {
+        fill_well [dict get $ring outer]
+    }
 
-    set ports [list IREF [list metal1 $bar] IOUT [list metal2 $output] \
-        VSS [list metal1 [list $ix1 [expr {$iy1 - $ring_width}] $ix2 $iy1]]]
+    lappend ports $rail [list metal1 [list $ix1 [expr {$iy1 - $ring_width}] $ix2 $iy1]]
     set result [finish_cell $name [dict get $o -dir] $ports $previous]
-    return [dict merge $result [dict create units $units gates $gate_nets columns $column_nets]]
+    return [dict merge $result [dict create units $units gates $gate_nets columns $column_nets breaks $breaks]]
 }
 
 # TRANSMISSION GATE
