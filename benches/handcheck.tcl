@@ -106,8 +106,9 @@ proc handcheck::within {measured expected relative {absolute 0.0}} {
 # RUNS
 # Runs a bench deck on one netlist at the kit's typical corner, 27 C and the
 # given supply. The run's deck is the bench's title, the models, the netlist
-# and the supply parameter, then the rest of the bench.
-proc handcheck::run_deck {deck netlist dir {vdd 1.8}} {
+# and the supply parameter, then the rest of the bench, with any parameter
+# of params set again after it.
+proc handcheck::run_deck {deck netlist dir {vdd 1.8} {params {}}} {
     set pdk_root $::env(PDK_ROOT)
     set combined [file join $pdk_root sky130A libs.tech combined]
     foreach path [list $deck $netlist [file join $combined sky130.lib.spice] [file join $combined spinit]] {
@@ -125,7 +126,17 @@ proc handcheck::run_deck {deck netlist dir {vdd 1.8}} {
     puts $channel ".include [file normalize $netlist]"
     puts $channel ".temp 27"
     puts $channel ".param vdd=$vdd"
-    puts $channel [join [lrange $lines 1 end] \n]
+    set body [join [lrange $lines 1 end] \n]
+    dict for {name value} $params {
+        if {![regexp -line "^\\.param .*\\m$name=" $body]} {
+            error "[file tail $deck] has no parameter $name"
+        }
+        if {![string is double -strict $value]} {
+            error "parameter $name must be a number, got '$value'"
+        }
+        set body [regsub -line "^(\\.param .*\\m$name=)\\S+" $body "\\1$value"]
+    }
+    puts $channel $body
     close $channel
     file copy -force [file join $combined spinit] [file join $dir .spiceinit]
 

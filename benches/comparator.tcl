@@ -1,0 +1,463 @@
+# Figures of the comparator bench from its waveform file. signoff runs this
+# after each run of benches/comparator.sp, in the run's folder.
+
+namespace eval comparator {
+    variable period 93.75e-9
+    variable levels {0.6 0.3 0.15 0.075 0.02 0}
+    variable block 17
+    variable searched 15
+    variable timed_levels {0.6 0}
+    variable charge_levels {0.6 0.3 0.15 0.075}
+    variable charge_after {0.6 0}
+    variable columns {time v(clk) v(vdda) v(inp) v(inn) v(outp) v(outn) i(vsupply)
+        v(xdut.dp) v(xdut.dn) i(vammeter) v(cg)}
+    variable input_before 0.3e-9      ;# input read this long before the CLK edge
+    variable decision_before 0.6e-9   ;# decision read this long before CLK falls
+    variable rail 0.9                 ;# share of VDDA that a decided output reaches
+    variable charge_from 15.1e-9      ;# A closes 13.6 ns before the CLK edge
+    variable charge_to 0.3e-9
+    variable boltzmann 1.380649e-23
+    variable start_share 0.01        ;# an output this far up has left reset
+}
+
+# WAVEFORM
+# A file from ngspice's wrdata with wr_singlescale and wr_vecnames: a header
+# of vector names, then one row of numbers for each time point.
+proc comparator::read_waveform {path} {
+    variable columns
+    set channel [open $path]
+    set header [gets $channel]
+    set text [read $channel]
+    close $channel
+    set names [regexp -all -inline {\S+} $header]
+    foreach name $columns {
+        if {$name ni $names} {
+            error "$path: no column $name in the header"
+        }
+    }
+    set count [llength $names]
+    set format "[string repeat {%g } $count]%s"
+    set table [lrepeat $count {}]
+    set number 1
+    set previous -Inf
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set values [scan $line $format]
+        if {[llength $values] != $count + 1 || "" in [lrange $values 0 end-1] || [lindex $values end] ne ""} {
+            error "$path: garbled line $number: [string trim $line]"
+        }
+        foreach value [lrange $values 0 end-1] {
+            if {$value != $value || abs($value) == Inf} {
+                error "$path: line $number holds $value: [string trim $line]"
+            }
+        }
+        set time [lindex $values 0]
+        if {$time <= $previous} {
+            error "$path: time does not increase at line $number"
+        }
+        set previous $time
+        set index 0
+        foreach value [lrange $values 0 end-1] {
+            lset table $index end+1 $value
+            incr index
+        }
+    }
+    if {[llength [lindex $table 0]] < 2} {
+        error "$path: fewer than two time points"
+    }
+    set waveform [dict create]
+    foreach name $names column $table {
+        dict set waveform $name $column
+    }
+    return $waveform
+}
+
+# The index of the last time point at or before t.
+proc comparator::locate {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$t < [lindex $times 0] || $t > [lindex $times $high]} {
+        error "time [format %.4g $t] s is outside the waveform"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc comparator::value_at {waveform name t} {
+    set times [dict get $waveform time]
+    set values [dict get $waveform $name]
+    set i [locate $times $t]
+    if {$i == [llength $times] - 1} {
+        return [lindex $values $i]
+    }
+    set t1 [lindex $times $i]
+    set t2 [lindex $times $i+1]
+    set v1 [lindex $values $i]
+    set v2 [lindex $values $i+1]
+    return [expr {$v1 + ($v2 - $v1) * ($t - $t1) / ($t2 - $t1)}]
+}
+
+# Trapezoidal integral of a column, or of the product of two, from t1 to t2.
+proc comparator::integral {waveform name t1 t2 {factor ""}} {
+    set times [dict get $waveform time]
+    set values [dict get $waveform $name]
+    if {$factor ne ""} {
+        set values [lmap v $values w [dict get $waveform $factor] {expr {$v * $w}}]
+        dict set waveform product $values
+        set name product
+    }
+    set first [expr {[locate $times $t1] + 1}]
+    set last [locate $times $t2]
+    set points [list [list $t1 [value_at $waveform $name $t1]]]
+    for {set i $first} {$i <= $last} {incr i} {
+        lappend points [list [lindex $times $i] [lindex $values $i]]
+    }
+    lappend points [list $t2 [value_at $waveform $name $t2]]
+    set sum 0.0
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a ta va
+        lassign $b tb vb
+        set sum [expr {$sum + 0.5 * ($va + $vb) * ($tb - $ta)}]
+    }
+    return $sum
+}
+
+# Times at which a column crosses a level in the given direction (rise or
+# fall), interpolated, from t1 to t2.
+proc comparator::crossings {waveform name level direction {t1 -Inf} {t2 Inf}} {
+    set times [dict get $waveform time]
+    set values [dict get $waveform $name]
+    set found {}
+    set previous_t ""
+    foreach t $times v $values {
+        if {$previous_t ne "" && $t >= $t1} {
+            set up [expr {$previous_v < $level && $v >= $level}]
+            set down [expr {$previous_v > $level && $v <= $level}]
+            if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+                set crossing [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+                if {$crossing >= $t1 && $crossing <= $t2} {
+                    lappend found $crossing
+                }
+            }
+        }
+        if {$t > $t2} {
+            break
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $found
+}
+
+# SEARCH
+# The threshold between the largest input decided low (-1) and the smallest
+# decided high (+1), as {offset resolution}. Decisions that do not bracket
+# one threshold leave it undecided.
+proc comparator::threshold {decisions} {
+    set low -Inf
+    set high Inf
+    foreach pair $decisions {
+        lassign $pair input decision
+        if {![string is double -strict $input] || $decision ni {-1 1}} {
+            error "decision '$pair' is not an input in V and -1 or 1"
+        }
+        if {$decision > 0} {
+            set high [expr {min($high, $input)}]
+        } else {
+            set low [expr {max($low, $input)}]
+        }
+    }
+    if {$low == -Inf || $high == Inf} {
+        error "undecided: every decision went one way ([llength $decisions] decisions)"
+    }
+    if {$low >= $high} {
+        error "undecided: an input of [format %.4f [expr {$low * 1e3}]] mV was decided low above one of [format %.4f [expr {$high * 1e3}]] mV decided high"
+    }
+    return [list [expr {($low + $high) / 2.0}] [expr {$high - $low}]]
+}
+
+proc comparator::span {offsets} {
+    if {[llength $offsets] < 2} {
+        error "a span needs two offsets or more, got [llength $offsets]"
+    }
+    foreach offset $offsets {
+        if {![string is double -strict $offset]} {
+            error "offset '$offset' is not a number"
+        }
+    }
+    return [expr {[tcl::mathfunc::max {*}$offsets] - [tcl::mathfunc::min {*}$offsets]}]
+}
+
+# DECISIONS
+# The decision of the latch just before CLK falls: 1 for OUTP, -1 for OUTN.
+proc comparator::decision {waveform fall} {
+    variable decision_before
+    variable rail
+    set t [expr {$fall - $decision_before}]
+    set vdd [value_at $waveform v(vdda) $t]
+    set p [value_at $waveform v(outp) $t]
+    set n [value_at $waveform v(outn) $t]
+    if {abs($p - $n) < $rail * $vdd} {
+        error "undecided: OUTP [format %.3f $p] V and OUTN [format %.3f $n] V at [format %.2f [expr {$t * 1e9}]] ns"
+    }
+    return [expr {$p > $n ? 1 : -1}]
+}
+
+proc comparator::input_at {waveform edge} {
+    variable input_before
+    set t [expr {$edge - $input_before}]
+    return [expr {[value_at $waveform v(inp) $t] - [value_at $waveform v(inn) $t]}]
+}
+
+# The time from the CLK edge until the rising output reaches the rail share
+# of VDDA.
+proc comparator::decision_time {waveform edge fall} {
+    variable rail
+    set vdd [value_at $waveform v(vdda) $edge]
+    set times {}
+    foreach name {v(outp) v(outn)} {
+        lappend times {*}[crossings $waveform $name [expr {$rail * $vdd}] rise $edge $fall]
+    }
+    if {[llength $times] == 0} {
+        error "undecided: no output reached [format %.2f [expr {$rail * $vdd}]] V between [format %.2f [expr {$edge * 1e9}]] ns and CLK's fall"
+    }
+    return [expr {[tcl::mathfunc::min {*}$times] - $edge}]
+}
+
+# ESTIMATES
+# Energy drawn from VDDA over one bit cycle that ends as CLK falls.
+proc comparator::cycle_energy {waveform fall} {
+    variable period
+    return [expr {-[integral $waveform i(vsupply) [expr {$fall - $period}] $fall v(vdda)]}]
+}
+
+# Input-referred noise of the integrating stage, from its two nodes. Each
+# input device adds a current noise of 4 k T (2/3) gm, integrated over the
+# time T that the stage runs before the latch leaves reset, against the
+# signal charge gm T, so v^2 = 4 k T (2/3) / (gm T). gm T is (gm/I) C V, with
+# gm/I the differential gain of the nodes over their common rise halfway
+# through, C one node's capacitance (the tail current over twice the common
+# slope, read in the second quarter of the time) and V the common rise at the
+# end. The standing current that flows before CLK rises is taken off the
+# tail current, so C and gm T come out low and the noise high.
+proc comparator::noise {waveform high low temperature} {
+    variable boltzmann
+    lassign $high edge_h fall_h
+    lassign $low edge_l fall_l
+    set runs {}
+    foreach edge [list $edge_h $edge_l] fall [list $fall_h $fall_l] {
+        lappend runs [expr {[takeover $waveform $edge $fall] - $edge}]
+    }
+    set time [tcl::mathfunc::min {*}$runs]
+
+    set differences {}
+    set inputs {}
+    set middles {}
+    set ends {}
+    foreach edge [list $edge_h $edge_l] {
+        set t [expr {$edge + 0.5 * $time}]
+        lappend differences [expr {[value_at $waveform v(xdut.dp) $t] - [value_at $waveform v(xdut.dn) $t]}]
+        lappend middles [common $waveform $t]
+        lappend ends [common $waveform [expr {$edge + $time}]]
+        lappend inputs [input_at $waveform $edge]
+    }
+    set step [expr {[lindex $inputs 0] - [lindex $inputs 1]}]
+    if {$step == 0} {
+        error "noise: both cycles had the same input, so the gain is undecided"
+    }
+    set gain [expr {abs(([lindex $differences 0] - [lindex $differences 1]) / $step)}]
+    set middle [expr {([lindex $middles 0] + [lindex $middles 1]) / 2.0}]
+    set rise [expr {([lindex $ends 0] + [lindex $ends 1]) / 2.0}]
+
+    set t1 [expr {$edge_h + 0.25 * $time}]
+    set t2 [expr {$edge_h + 0.5 * $time}]
+    set slope [expr {([common $waveform $t2] - [common $waveform $t1]) / ($t2 - $t1)}]
+    set during [expr {-[integral $waveform i(vsupply) $t1 $t2] / ($t2 - $t1)}]
+    set before [expr {-[integral $waveform i(vsupply) [expr {$edge_h - 6e-9}] [expr {$edge_h - 1e-9}]] / 5e-9}]
+    set tail [expr {$during - $before}]
+    if {$slope <= 0 || $tail <= 0 || $gain <= 0 || $middle <= 0 || $rise <= 0} {
+        error "noise: the integrating nodes did not rise (slope $slope V/s, tail current $tail A, gain $gain)"
+    }
+    set capacitance [expr {$tail / (2.0 * $slope)}]
+    set efficiency [expr {$gain / $middle}]
+    set kelvin [expr {$temperature + 273.15}]
+    set noise [expr {sqrt(4.0 * $boltzmann * $kelvin * 2.0 / 3.0 / ($efficiency * $capacitance * $rise))}]
+    return [dict create noise $noise gm_over_i $efficiency capacitance $capacitance rise $rise time $time]
+}
+
+proc comparator::common {waveform t} {
+    return [expr {([value_at $waveform v(xdut.dp) $t] + [value_at $waveform v(xdut.dn) $t]) / 2.0}]
+}
+
+# The instant after a CLK edge when the first output leaves its reset level,
+# which ends the integration.
+proc comparator::takeover {waveform edge fall} {
+    variable start_share
+    set vdd [value_at $waveform v(vdda) $edge]
+    set first {}
+    foreach name {v(outp) v(outn)} {
+        lappend first {*}[crossings $waveform $name [expr {$start_share * $vdd}] rise $edge $fall]
+    }
+    if {[llength $first] == 0} {
+        error "undecided: no output left its reset level after [format %.2f [expr {$edge * 1e9}]] ns"
+    }
+    return [tcl::mathfunc::min {*}$first]
+}
+
+# The pair's threshold window at the takeover: the common source above the
+# integrating nodes (headroom, small at 0 V common mode) and VDDA above the
+# common source (what the tail keeps, small at 0.6 V), as {headroom tail}.
+proc comparator::window {waveform edge fall} {
+    set t [takeover $waveform $edge $fall]
+    set cs [value_at $waveform v(xdut.cs) $t]
+    return [list [expr {$cs - [common $waveform $t]}] [expr {[value_at $waveform v(vdda) $t] - $cs}]]
+}
+
+# Charge drawn from C_G while A closes and before CLK rises, over the level
+# that C_G held.
+proc comparator::input_charge {waveform edge} {
+    variable charge_from
+    variable charge_to
+    set t1 [expr {$edge - $charge_from}]
+    set t2 [expr {$edge - $charge_to}]
+    set level [value_at $waveform v(cg) $t1]
+    if {$level <= 0} {
+        error "C_G holds no level ([format %.4f $level] V) at [format %.2f [expr {$t1 * 1e9}]] ns, before A closes"
+    }
+    return [expr {[integral $waveform i(vammeter) $t1 $t2] / $level}]
+}
+
+# FIGURES
+proc comparator::figures {path temperature} {
+    variable levels
+    variable block
+    variable searched
+    variable timed_levels
+    variable charge_levels
+    variable charge_after
+    set waveform [read_waveform $path]
+    set vdd [lindex [dict get $waveform v(vdda)] 0]
+    set edges [crossings $waveform v(clk) [expr {$vdd / 2.0}] rise]
+    set falls [crossings $waveform v(clk) [expr {$vdd / 2.0}] fall]
+    set expected [expr {[llength $levels] * $block + 2 * [llength $charge_levels] * [llength $charge_after]}]
+    if {[llength $edges] != $expected || [llength $falls] != $expected} {
+        error "$path: [llength $edges] rising and [llength $falls] falling CLK edges, expected $expected of each"
+    }
+
+    set offsets {}
+    set times {}
+    set energies {}
+    set noises {}
+    foreach level $levels b [lsearch -all $levels *] {
+        set first [expr {$b * $block}]
+        set decisions {}
+        set energy 0.0
+        for {set k 0} {$k < $searched} {incr k} {
+            set edge [lindex $edges $first+$k]
+            set fall [lindex $falls $first+$k]
+            lappend decisions [list [input_at $waveform $edge] [decision $waveform $fall]]
+            set energy [expr {$energy + [cycle_energy $waveform $fall]}]
+        }
+        lassign [threshold $decisions] offset resolution
+        lappend offsets $offset
+        lappend energies [expr {$energy / $searched}]
+        dict set found $level [list $offset $resolution]
+
+        if {$level in $timed_levels} {
+            set cycles {}
+            foreach k [list $searched [expr {$searched + 1}]] sign {1 -1} {
+                set edge [lindex $edges $first+$k]
+                set fall [lindex $falls $first+$k]
+                if {[decision $waveform $fall] != $sign} {
+                    error "the decision at [format %+.4f [expr {([input_at $waveform $edge] - $offset) * 1e3}]] mV from the threshold at $level V went the other way"
+                }
+                lappend times [decision_time $waveform $edge $fall]
+                lappend cycles [list $edge $fall]
+            }
+            lappend noises [dict get [noise $waveform {*}$cycles $temperature] noise]
+            foreach cycle $cycles {
+                lassign [window $waveform {*}$cycle] headroom tail
+                dict lappend window $level [list $headroom $tail]
+            }
+        }
+    }
+
+    set charges {}
+    set index [expr {[llength $levels] * $block}]
+    foreach after $charge_after {
+        foreach level $charge_levels {
+            incr index
+            lappend charges [input_charge $waveform [lindex $edges $index]]
+            incr index
+        }
+    }
+    set low [lindex $timed_levels end]
+    set high [lindex $timed_levels 0]
+    set headroom [tcl::mathfunc::min {*}[lmap pair [dict get $window $low] {lindex $pair 0}]]
+    set tail [tcl::mathfunc::min {*}[lmap pair [dict get $window $high] {lindex $pair 1}]]
+    return [dict create offsets $found offset_span [span $offsets] decision [tcl::mathfunc::max {*}$times] \
+        energy [tcl::mathfunc::max {*}$energies] noise [tcl::mathfunc::max {*}$noises] charges $charges \
+        headroom $headroom tail $tail]
+}
+
+proc comparator::report {figures} {
+    set lines {}
+    dict for {level found} [dict get $figures offsets] {
+        lassign $found offset resolution
+        lappend lines [format "offset_mv = %.6f" [expr {$offset * 1e3}]]
+        lappend lines [format "resolution_uv = %.3f" [expr {$resolution * 1e6}]]
+    }
+    lappend lines [format "offset_span_mv = %.6f" [expr {[dict get $figures offset_span] * 1e3}]]
+    lappend lines [format "decision_ns = %.4f" [expr {[dict get $figures decision] * 1e9}]]
+    lappend lines [format "energy_fj = %.3f" [expr {[dict get $figures energy] * 1e15}]]
+    lappend lines [format "noise_uv = %.2f" [expr {[dict get $figures noise] * 1e6}]]
+    lappend lines [format "headroom_mv = %.1f" [expr {[dict get $figures headroom] * 1e3}]]
+    lappend lines [format "tail_mv = %.1f" [expr {[dict get $figures tail] * 1e3}]]
+    foreach charge [dict get $figures charges] {
+        lappend lines [format "c_in_ff = %.4f" [expr {$charge * 1e15}]]
+    }
+    return [join $lines \n]
+}
+
+# Run as signoff's post script, which finds the waveform in SIGNOFF_DIR, or
+# as tclsh benches/comparator.tcl [-temp C] [WAVEFORM].
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set path comparator.txt
+    if {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) comparator.txt]
+    }
+    set temperature ""
+    if {[info exists env(SIGNOFF_TEMP)]} {
+        set temperature $env(SIGNOFF_TEMP)
+    }
+    set arguments $argv
+    if {[lindex $arguments 0] eq "-temp"} {
+        set temperature [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
+    if {[llength $arguments] > 1} {
+        puts stderr "usage: tclsh benches/comparator.tcl \[-temp C\] \[WAVEFORM\]"
+        exit 1
+    }
+    if {[llength $arguments] == 1} {
+        set path [lindex $arguments 0]
+    }
+    if {![string is double -strict $temperature]} {
+        puts stderr "comparator: no temperature (SIGNOFF_TEMP or -temp), got '$temperature'"
+        exit 1
+    }
+    if {[catch {puts [comparator::report [comparator::figures $path $temperature]]} message]} {
+        puts stderr "comparator: $message"
+        exit 1
+    }
+}
