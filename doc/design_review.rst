@@ -4,7 +4,7 @@ Design review table
 
 This table holds the findings against the plan of the split-threshold SAR ADC and its layout library. Each row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Later work fills in its own rows.
 
-Nothing of the ADC is built yet. The repository holds the sign-off spine, the capacitor primitives (unit_cap, cap_array, guard_ring and nwell_guard_ring), the MOS primitives (nmos_pair, pmos_pair, current_mirror and transmission_gate) with their benches, and the behavioural model with its measurement code. A "covered by" cell says "not built yet" and names the block and bench that will carry the finding, and where the measurement code already carries part of it, the cell names the unit tests in tests/model.
+Of the ADC only the comparator is built. The repository holds the sign-off spine, the capacitor primitives (unit_cap, cap_array, guard_ring and nwell_guard_ring), the MOS primitives (nmos_pair, pmos_pair, current_mirror and transmission_gate) with their benches, the comparator with its bench, and the behavioural model with its measurement code. A "covered by" cell says "not built yet" and names the block and bench that will carry the finding, and where the measurement code already carries part of it, the cell names the unit tests in tests/model.
 
 Findings of the design review
 =============================
@@ -62,7 +62,7 @@ The findings below come from the design review of the architecture. Each case th
      - With A open, V− floats on 15 fF and is kicked by 160 mV. With A closed the differential kick still changes by 0.35 LSB between bit 1 and bit 10. The second comparator of the linearity bench had no real loads.
      - serious
      - A stays closed from the start of Comparison until the latch has decided. The second comparator of the linearity bench carries 1 pF and 10.3 pF and the real clock.
-     - not built yet; the comparator block bench (kickback at 0.6 V and 0 V common mode)
+     - The comparator bench (benches/comparator.sp) keeps A closed from the start of Comparison until CLK falls, loads INP with 22.1 pF and INN with 2.16 pF of kit MIM units behind A, and clocks the extracted comparator as the ADC does, so the kickback lies inside every offset it finds. In ``signoff run signoff/sar_adc.toml`` at commit f0f864c the offset moves by at most 0.116 mV over common modes of 0 to 0.6 V (ss_hot). The linearity bench's second comparator is not built yet.
    * - R8
      - The halving budget does not close under Monte Carlo.
      - The mismatch of C_R to C_G is 0.077 LSB sigma at bits 1 and 2, and switch charge adds about 0.10 LSB at tt. With 20 samples that must all hold, a fixed seed set fails about 40 % of the time. A MIM trim moves with the cap corners while C_P does not (0.33 LSB at ss_hot).
@@ -106,7 +106,7 @@ The design review left the comparator offset against common mode open, because t
      - The comparator offset moves with common mode.
      - The 511-to-512 transition compares a threshold decided at V− = 0.6 V (bit 1) with one decided near 0 V (bit 10), and 0.75 LSB is only 0.88 mV. With a clocked tail the overdrive of the pMOS pair grows by a few hundred mV as both inputs fall. A growth of 0.4 V with 1 % current-factor mismatch moves the offset by about 2 mV (1.7 LSB). The symmetric comparator shows almost none of this without mismatch, so it would first appear in dnl_mc of the finished ADC.
      - A constant-current tail for the input pair. The comparator bench runs Monte Carlo on offset(0.6 V) minus offset(0 V) and holds its spread to a stated share of 0.88 mV.
-     - not built yet; the comparator (pending row ``brief:bench:comparator_offset_cm``)
+     - The comparator's Monte Carlo row bounds the offset at 0.6 V less the offset at 0 V, since the span over six common modes from 0 to 0.6 V holds it. In 20 samples at tt (``signoff run signoff/sar_adc.toml``, commit f0f864c) the span lies between 0.036 and 0.109 mV against 0.29 mV. The pair's nwell is on its common source and the standing current holds the reset level at one source-gate voltage above the inputs, so the pair's operating point does not move with the common mode (doc/comparator.md).
    * - S2
      - Nothing brings the logic to Track after power-up or an early fall of CONV.
      - There is no reset port, the switch controls come from flip-flops, and CLK may stop while CONV is low. After power-up R may stay open (C_R never charged), or R, S_Y and G may all be closed (VREF shorted to ground). A conversion cut short by a falling CONV leaves CNX and CNY in a mid-conversion state.
@@ -122,6 +122,70 @@ The design review left the comparator offset against common mode open, because t
      - Tracking has a minimum of 3.4 us and no maximum. The boost capacitor recharges only during a conversion, and with 1 pF and 10 pA of leakage at 125 C the boost falls by 10 mV per ms.
      - A maximum tracking time, tested at the hot corners, and one discarded conversion after power-up or after any longer tracking. Both are stated in the port table and the datasheet.
      - not built yet; the sampling switch (pending row ``brief:bench:sampling_switch_max_tracking``)
+
+Findings on the comparator
+==========================
+
+The findings below come from the later reviews and probes of the plan that bear on the comparator. The comparator bench (benches/comparator.sp, doc/comparator.md) now runs the extracted cell with the ADC's loads and clock, and each row says what it shows. The figures come from ``signoff run signoff/sar_adc.toml`` at commit f0f864c (tt, ss_hot, ff_cold and 20 samples at tt) and from ``signoff sim signoff/sar_adc_crossings.toml comparator --corner NAME --samples 0`` on the same layout.
+
+.. list-table:: Table 3. Findings on the comparator
+   :header-rows: 1
+   :widths: 4 16 30 7 25 18
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - The DNL budget at the mid-code carries did not close.
+     - An offset span of 0.26 LSB nominal and 0.38 LSB in a sample, a kickback change of 0.35 LSB, halving at bit 1 and CNX mismatch add to more than 0.75 LSB.
+     - serious
+     - A DNL budget, in which the comparator's span with the real loads and clock, kickback included, takes 0.25 LSB (0.29 mV) in every sample; Cu of 4.5 um.
+     - The rows comparator_offset_span (0.2 mV) and comparator_offset_span_mc (0.29 mV in each of 20 samples) hold: 0.060, 0.116 and 0.107 mV at tt, ss_hot and ff_cold, at most 0.109 mV over the samples. The DNL rows themselves wait for the linearity bench.
+   * - R16
+     - A pMOS input pair cannot conduct at the slow, cold crossing.
+     - At ss, 1.62 V, −40 C and 0.6 V on the gates a pfet_01v8 of L 0.25 um or more carries under 1 uA with its source at VDDA.
+     - serious
+     - The tail's drop at ss_cold is the sizing rule (later a regular pair, R27).
+     - Confirmed on the extracted comparator. At ss_cold its common source rises to 1.582 V, the tail keeps 38 mV, and no decision is made at 0.6 V within the 15.6 ns that CLK is high. The rows stay pending at that crossing (``sar_adc_crossings:spec:comparator_offset_span`` and ``comparator_decision``), with three designs tried (doc/comparator.md). The other crossings hold.
+   * - R25
+     - The offset follows the common mode by millivolts.
+     - An lvt pair with a clocked tail: 15.3 mV of span at tt, because the integrating nodes never reach the latch's threshold at low common mode and the stage's gain falls below one.
+     - serious
+     - A biased tail fed from IBIAS through the library's mirror, nfet_01v8_lvt latch inputs, A sized between kickback and channel charge, the bench with A and C_G as in the ADC.
+     - The tail is a 1:3 pfet mirror (``matched::current_mirror -type p``) from IBIAS, the latch inputs are nfet_01v8_lvt of W 8 um, and A is W 8 um in the bench. A at W 4 um gave up to 0.12 mV more span at the hot corners in a schematic probe. The span holds at every corner but ss_cold (R16).
+   * - R27
+     - R25's fix did not hold in Monte Carlo, and the pair's threshold is bounded on both sides.
+     - An lvt pair passed ±30 mV of offset at 0.15 V and below; a regular pair at L 0.35 um was starved at ss_cold, at L 0.15 um it spread 0.17 to 1.0 mV.
+     - serious
+     - A pfet_01v8 pair near L 0.25 um with its nwell on its common source; the threshold window is the sizing rule.
+     - The pair is pfet_01v8 at L 0.26 um (the library's least) and W 10 um, its nwell on CS through ``matched::device_pair -body CS``. The bench prints the window at every corner: CS stands 110 to 366 mV above the integrating nodes at 0 V when the latch takes over (least at ss_hot), and VDDA 341 to 432 mV above CS at 0.6 V, except at ss_cold (R16).
+   * - R31
+     - The comparator's input gate is most of C_P, and its charge depends on the level.
+     - A W 40 um pair shared with 2.16 pF gave 28 to 36 fF of C_P, level 2 against level 1 off by 0.12 to 0.27 LSB.
+     - serious
+     - A W 10 um pair; the balance on INP follows the gate.
+     - c_in_ff, the charge that INN draws from C_G when A closes over the level, reads 18.4, 7.9, −14.4 and −60.9 fF at 0.6, 0.3, 0.15 and 0.075 V (tt). By hand from the first two, C_P is about 29 fF with A and its dummy, plus a fixed charge of about 6.3 fC that VM keeps from A's opening. The balance on INP belongs to CNX and is not built yet.
+   * - R36
+     - The probe's tail never switched off, and a switched mirror gate cannot switch on in time.
+     - With the gate switched from 2 uA no decision came in 15.5 ns.
+     - serious
+     - The mirror's gate stays biased and a clocked pMOS in series carries the tail.
+     - The switch MSW sits between VDDA and the tail's source, with the gate on IBIAS held by 0.5 pF of pfet gate. With the switch on the drain side a probe read 0.05 to 0.23 mV of span, on the source side 0.01 to 0.04 mV. decision_ns holds at 9.50 ns (ff_cold) against 12. energy_fj reads 1178 to 1314 fJ a bit cycle against the stretch row of 300 fJ, of which the bias branch and the standing current draw 844 fJ at 1.8 V; the row is listed as unmet.
+   * - R37
+     - With the tail off in reset the common source floats at a level set by the previous decision.
+     - CS between 0.63 and 1.21 V moved the CNY levels by up to 0.78 LSB.
+     - serious
+     - Hold the common source and the nwell at one fixed voltage through reset.
+     - A fixed voltage moves the offset with the common mode (1.56 mV of span with 0.55 V held in a probe, because CS then steps at the CLK edge by an amount that depends on the common mode), so a standing 3 uA into CS holds it one source-gate voltage above the lower input instead. After a decision at 0.6 V and one at 0 V, c_in_ff agrees within 0.02 fF at 0.6 and 0.3 V and within 2.4 fF at 0.15 and 0.075 V (0.18 fC, about 0.08 LSB on C_G at ff_cold).
+   * - R40
+     - The comparator's gate on VM still moves the CNY levels with a fixed reset voltage, whose best value differs by corner.
+     - 0 V gave +0.16 to +0.25 LSB, 0.55 V 0.022 to 0.093 LSB, 0.9 V −0.16 to −0.27 LSB.
+     - serious
+     - The reset voltage is a design choice that the CNY bench judges; the ways out include one that follows the pair's threshold.
+     - The reset level of CS follows the pair's threshold and the inputs. The CNY bench, which is not built yet, judges what it leaves in the levels, with c_in_ff above as its input.
 
 Keeping the table
 =================

@@ -88,7 +88,7 @@ The three MOS generators share one way of drawing. Each finger is one device fro
 
 The rules below hold for all three:
 
-- A finger is at least 0.42 um wide, the kit's minimum. The gate is at least 0.26 um long, because below that Magic's generator staggers the gate contacts of neighbouring fingers, and ours must sit in one row. The lvt pfet keeps its own minimum of 0.35 um.
+- A finger is at least 0.42 um wide, the kit's minimum. The gate is at least 0.26 um long, because below that the gate contacts of neighbouring fingers on one side come closer than poly and local interconnect allow, and Magic's generator would stagger them out of our row. The lvt pfet keeps its own minimum of 0.35 um.
 - Width and length are multiples of 0.01 um, because Magic's generator centres the gate on its origin and each half must fall on the 5 nm grid.
 - -width is the width of one finger, as in Magic's generator. A device of 4 fingers at -width 1.0 has W 4 um in the schematic.
 - Drain and source columns are joined by met2 straps, with a via on each column that belongs to the strap's net. Gates are joined by met2 straps over their contacts or by a met1 bar.
@@ -96,17 +96,19 @@ The rules below hold for all three:
 
 ### matched::device_pair
 
-A matched pair of nfet_01v8 or pfet_01v8 devices with a common source, interdigitated ABBA. The unit of the pattern is two fingers around one drain column, so that the row reads source, A, drain A, A, source, B, drain B, B, source, and so on. Every drain column belongs to one device, both devices own the same number of drain columns, and both ends of the row are source. A dummy finger sits at each end. Its gate and both of its columns are on S, so it carries no current and LVS drops it as a shorted device.
+A matched pair of nfet_01v8 or pfet_01v8 devices (or their lvt flavours) with a common source, interdigitated ABBA. The unit of the pattern is two fingers around one drain column, so that the row reads source, A, drain A, A, source, B, drain B, B, source, and so on. Every drain column belongs to one device, both devices own the same number of drain columns, and both ends of the row are source. A dummy finger sits at each end. Its gate and both of its columns are on S, so it carries no current and LVS drops it as a shorted device.
 
 | option | default | meaning |
 |---|---|---|
 | -name | device_pair | cell name |
 | -type | n | n (nfet_01v8) or p (pfet_01v8) |
+| -flavour | regular | regular, or lvt (nfet_01v8_lvt, pfet_01v8_lvt) |
 | -width | 1.0 | width of one finger, at least 0.42 um |
-| -length | 0.5 | gate length, at least 0.26 um |
+| -length | 0.5 | gate length, at least 0.26 um (0.35 um for the lvt pfet) |
 | -fingers | 4 | fingers of each device, a multiple of 4 (two ABBA units) |
 | -order | ABBA | ABBA puts device A at the ends, BAAB puts device B there |
 | -guard | 1 | 1 draws the ring; 0 leaves it to the caller |
+| -body | VDD for p | a pMOS pair's nwell and n+ ring on a port of this name, which must differ from the pair's own nets; needs the ring |
 | -dir | build/mag | output folder |
 
 | port | layer | net |
@@ -114,7 +116,9 @@ A matched pair of nfet_01v8 or pfet_01v8 devices with a common source, interdigi
 | DA, DB | met2 | drains of A and B |
 | GA, GB | met2 | gates of A and B |
 | S | met2 | common source |
-| VSS (n) or VDD (p) | met1 | the ring, which is the body; absent with -guard 0 |
+| VSS (n), VDD or the -body net (p) | met1 | the ring, which is the body; absent with -guard 0 |
+
+With -body a pMOS pair can have its nwell on its own common source, joined by the caller, which the comparator's input pair does so that its threshold does not move with the common mode. An nMOS pair's body is the substrate, so -body is refused for it.
 
 The routing is drawn so that the two drains see nearly the same wiring. A's gate contacts and B's drain strap are at the top, and B's gate contacts and A's drain strap at the bottom, at the same levels. The four straps have one length, set by the active part of the row. The source strap runs over the middle of the channel. Each drain strap therefore lies beside the other device's gate strap, and each drain column passes under the other device's gate strap. In the extraction of the sign-off instance (`signoff extract signoff/primitives.toml nmos_pair pmos_pair`, commit 2d4ee78), the wiring capacitance summed over all neighbours is 7.711 fF on DA and 7.703 fF on DB, and DA to GB (3.008 fF) equals DB to GA (3.009 fF). The gates differ more (GA 12.853 fF, GB 12.687 fF). The dummies' gate contacts, which are on S, sit in the top row next to the GA strap. The pmos_pair gives 8.194 fF and 8.186 fF on the drains.
 
@@ -126,24 +130,29 @@ Without its ring (-guard 0) the pair has no tap. Magic's full DRC then reports L
 
 ### matched::current_mirror
 
-A 1:N nfet_01v8 mirror with its sources on VSS. The row uses the same two-finger units as the pair, with a dummy finger at each end. The reference units are spread evenly over each half of the row, and the row is symmetric about its centre, so that both devices have the same centroid. A 1:1 mirror of 4 fingers reads R O O R in units, and a 1:3 mirror reads O R O O O O R O.
+A 1:N nfet_01v8 mirror with its sources on VSS, or a pfet_01v8 mirror with its sources on VDD. The row uses the same two-finger units as the pair, with a dummy finger at each end. The reference units are spread evenly over each half of the row, and the row is symmetric about its centre, so that both devices have the same centroid. A 1:1 mirror of 4 fingers reads R O O R in units, and a 1:3 mirror reads O R O O O O R O.
 
 | option | default | meaning |
 |---|---|---|
 | -name | current_mirror | cell name |
+| -type | n | n (nfet_01v8, p+ ring on VSS) or p (pfet_01v8, n+ ring on VDD) |
 | -width | 2.0 | width of one finger, at least 0.42 um |
 | -length | 1.0 | gate length, at least 0.26 um |
 | -fingers | 4 | fingers of the reference, a multiple of 4 |
 | -ratio | 1 | N, a whole number; the output has N times the reference's fingers |
+| -output_source | (none) | a port for the output devices' sources, apart from the rail |
 | -dir | build/mag | output folder |
 
 | port | layer | net |
 |---|---|---|
 | IREF | met1 | reference drain and every gate |
 | IOUT | met2 | output drains |
-| VSS | met1 | the ring, every source and the body |
+| the -output_source net | met2 | output sources, when given |
+| VSS (n) or VDD (p) | met1 | the ring, the reference's sources (and the outputs' unless split) and the body |
 
-All gate contacts sit at the top under one met1 bar, and the reference drain columns rise straight into that bar, which makes the diode. The output drains are joined by a met2 strap below the row, and the source columns run down in met1 into the p+ ring.
+All gate contacts sit at the top under one met1 bar, and the reference drain columns rise straight into that bar, which makes the diode. The output drains are joined by a met2 strap below the row, and the source columns run down in met1 into the ring.
+
+With -output_source the output devices' sources go to a met2 strap below the output strap, so that a switch can sit between them and the rail while the reference keeps its own sources on the rail. The row's diffusion is then cut wherever a reference unit meets an output unit (0.7 um between the two contact columns), and each end dummy takes the source of its neighbour. The comparator's tail is such a mirror, 1:3 in the pfet flavour, with its clocked switch on the output side.
 
 ![current_mirror](current_mirror.png)
 
@@ -171,6 +180,24 @@ An nfet and a pfet in parallel between A and B, with complementary gates, in the
 The sign-off instance uses the lvt flavour. Finding R4 of the design review shows a W 10 um gate of regular devices at 101 kOhm with a 0.9 V input at ss, 1.62 V and −40 C, and the lvt pair at 1.7 kOhm. The switch_resistance bench measures 1.92 kOhm at that crossing on the extracted instance (see the datasheet below).
 
 ![transmission_gate](transmission_gate.png)
+
+## matched::device_row
+
+A row of single-finger devices, each on its own diffusion, in a guard ring, for the small switches, inverters and latches that sit beside the matched structures. Every device is given as {W L GATE LEFT RIGHT}: its gate contact sits below its channel and goes to a met2 track below the row, and its two columns go to met2 tracks above. A gap entry {gap D} adds D um between two neighbours.
+
+| option | default | meaning |
+|---|---|---|
+| -name | device_row | cell name |
+| -type | n | n (nfet_01v8, p+ ring) or p (pfet_01v8, n+ ring with nwell over the inside) |
+| -devices | (none) | the devices, left to right; W at least 0.42 um, L at least the kind's least (0.15 um) |
+| -above, -below | (none) | track levels above and below the row, nearest first |
+| -rail | VSS for n, VDD for p | the ring's net |
+| -join | 1 | 1 joins, in met3 at the row's nearer end, each net that has tracks on both sides |
+| -dir | build/mag | output folder |
+
+A level holds one net, which runs the ring's full width, or {NET narrow}, which spans only that net's terminals, or two nets, which share the level: the first takes the left half and the second the right half, each over its own terminals. A mirrored pair of nets (LP and LN, say) therefore sits at one height, and a pair whose terminals cross the middle is refused. Tracks of the rail run on over the ring and are tied to it at both ends. Every terminal needs a track on its side and every track a terminal. The ports are the tracks (the first one of a net that has two), and the rail's ring when the rail has no track. The returned dict adds the y of each track and the rectangles of each net's tracks, so that a caller can reach them.
+
+A single finger has no neighbour on its gate side, so the row takes gates down to 0.15 um, which a pair or mirror row cannot (tests/rows.test draws L 0.15 to 6 um). The comparator draws five such rows.
 
 ## Sign-off instances
 
