@@ -219,19 +219,26 @@ proc comparator::input_at {waveform edge} {
     return [expr {[value_at $waveform v(inp) $t] - [value_at $waveform v(inn) $t]}]
 }
 
+# The first time between a CLK edge and its fall that either output rises
+# through a share of VDDA, or an error that says which event never came.
+proc comparator::first_rise {waveform edge fall share missing} {
+    set vdd [value_at $waveform v(vdda) $edge]
+    set times {}
+    foreach name {v(outp) v(outn)} {
+        lappend times {*}[crossings $waveform $name [expr {$share * $vdd}] rise $edge $fall]
+    }
+    if {[llength $times] == 0} {
+        error "undecided: no output [format $missing [expr {$share * $vdd}] [expr {$edge * 1e9}]]"
+    }
+    return [tcl::mathfunc::min {*}$times]
+}
+
 # The time from the CLK edge until the rising output reaches the rail share
 # of VDDA.
 proc comparator::decision_time {waveform edge fall} {
     variable rail
-    set vdd [value_at $waveform v(vdda) $edge]
-    set times {}
-    foreach name {v(outp) v(outn)} {
-        lappend times {*}[crossings $waveform $name [expr {$rail * $vdd}] rise $edge $fall]
-    }
-    if {[llength $times] == 0} {
-        error "undecided: no output reached [format %.2f [expr {$rail * $vdd}]] V between [format %.2f [expr {$edge * 1e9}]] ns and CLK's fall"
-    }
-    return [expr {[tcl::mathfunc::min {*}$times] - $edge}]
+    set reached [first_rise $waveform $edge $fall $rail "reached %.2f V between %.2f ns and CLK's fall"]
+    return [expr {$reached - $edge}]
 }
 
 # ESTIMATES
@@ -303,15 +310,7 @@ proc comparator::common {waveform t} {
 # which ends the integration.
 proc comparator::takeover {waveform edge fall} {
     variable start_share
-    set vdd [value_at $waveform v(vdda) $edge]
-    set first {}
-    foreach name {v(outp) v(outn)} {
-        lappend first {*}[crossings $waveform $name [expr {$start_share * $vdd}] rise $edge $fall]
-    }
-    if {[llength $first] == 0} {
-        error "undecided: no output left its reset level after [format %.2f [expr {$edge * 1e9}]] ns"
-    }
-    return [tcl::mathfunc::min {*}$first]
+    return [first_rise $waveform $edge $fall $start_share "left its reset level (%.3f V) after %.2f ns"]
 }
 
 # The pair's threshold window at the takeover: the common source above the

@@ -555,7 +555,7 @@ test figures-headroom-order "the least headroom is found whichever timed cycle h
 test window-no-takeover "a window whose outputs never leave reset fails" -body {
     set path [write_waveform window_flat {v(clk) {0 0 10 0 10.1 1.8 20 1.8} v(xdut.cs) 0.7}]
     comparator::window [comparator::read_waveform $path] 10.05e-9 19.9e-9
-} -returnCodes error -match glob -result {undecided: no output left its reset level after 10.05 ns}
+} -returnCodes error -match glob -result {undecided: no output left its reset level (0.018 V) after 10.05 ns}
 
 test figures-edge-count "a waveform with 117 CLK cycles fails" -body {
     comparator::figures [full_waveform short 117] 27
