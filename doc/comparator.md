@@ -104,13 +104,13 @@ Cycles 0 to 101 are six blocks of 17 bit cycles, one for each common mode (0.6, 
 
 | figure | definition |
 |---|---|
-| offset_mv, resolution_uv | for each common mode, the mid-point between the largest input decided low and the smallest decided high, and their distance; the input is V(INP) − V(INN) 0.3 ns before the CLK edge, so kickback is inside the offset; decisions that do not bracket one threshold fail the run |
-| offset_span_mv | the largest minus the smallest of the six offsets |
-| decision_ns | from the CLK edge to 90 % of VDDA on the rising output, at 0.117 mV above and below the threshold at 0.6 V and at 0 V, the largest of the four |
-| energy_fj | energy from VDDA over one bit cycle, the bias branch and the standing current included, averaged over each block's search and the largest over the blocks |
-| noise_uv | an estimate: 4 k T (2/3) over gm T, the integrated channel noise of both input devices over the signal charge, with gm/I the nodes' differential gain over their common rise half-way through the integration, C one node's capacitance from the tail current and the common slope, and the integration ending when the first output leaves reset; the standing current is not counted in the tail current, so C and gm T come out low and the estimate high; the latch's own noise is not counted |
-| headroom_mv, tail_mv | the threshold window above |
-| c_in_ff | the charge that INN draws from C_G while A closes, up to the CLK edge, over the level C_G held: at 0.6, 0.3, 0.15 and 0.075 V after a decision at 0.6 V, then the same after one at 0 V |
+| offset_mv, resolution_uv | For each common mode, the mid-point between the largest input decided low and the smallest decided high, and their distance. The input is V(INP) − V(INN) 0.3 ns before the CLK edge, so kickback is inside the offset. Decisions that do not bracket one threshold fail the run. |
+| offset_span_mv | The largest minus the smallest of the six offsets. |
+| decision_ns | From the CLK edge to 90 % of VDDA on the rising output, at 0.117 mV above and below the threshold at 0.6 V and at 0 V, the largest of the four. |
+| energy_fj | Energy from VDDA over one bit cycle, the bias branch and the standing current included, averaged over each block's search. The largest block is printed. |
+| noise_uv | An estimate, 4 k T (2/3) over gm T, which is the integrated channel noise of both input devices over the signal charge. gm/I is the nodes' differential gain over their common rise half-way through the integration, C one node's capacitance from the tail current and the common slope, and the integration ends when the first output leaves reset. The standing current is not counted in the tail current, so C and gm T come out low and the estimate high. The latch's own noise is not counted. |
+| headroom_mv, tail_mv | The threshold window above. |
+| c_in_ff | The charge that INN draws from C_G while A closes, up to the CLK edge, over the level C_G held, at 0.6, 0.3, 0.15 and 0.075 V after a decision at 0.6 V and then the same after one at 0 V. |
 
 The product code of the post script has its own tests in tests/bench/comparator.test, on synthetic waveforms worked by hand. tests/bench/comparator_ramp.test holds the search against a second simulation of the same extracted comparator: a staircase of 1 uV a bit cycle at 0.3 V common mode (tests/cases/comparator_ramp.sp), whose first flip must bracket the search's offset within the search's resolution and one step.
 

@@ -108,7 +108,7 @@ A matched pair of nfet_01v8 or pfet_01v8 devices (or their lvt flavours) with a 
 | -fingers | 4 | fingers of each device, a multiple of 4 (two ABBA units) |
 | -order | ABBA | ABBA puts device A at the ends, BAAB puts device B there |
 | -guard | 1 | 1 draws the ring; 0 leaves it to the caller |
-| -body | VDD for p | a pMOS pair's nwell and n+ ring on a port of this name, which must differ from the pair's own nets; needs the ring |
+| -body | VDD for p | a port of this name for a pMOS pair's nwell and n+ ring, other than the pair's own nets (with the ring only) |
 | -dir | build/mag | output folder |
 
 | port | layer | net |
@@ -189,7 +189,7 @@ A row of single-finger devices, each on its own diffusion, in a guard ring, for 
 |---|---|---|
 | -name | device_row | cell name |
 | -type | n | n (nfet_01v8, p+ ring) or p (pfet_01v8, n+ ring with nwell over the inside) |
-| -devices | (none) | the devices, left to right; W at least 0.42 um, L at least the kind's least (0.15 um) |
+| -devices | (none) | the devices, left to right, with W at least 0.42 um and L at least the kind's least (0.15 um) |
 | -above, -below | (none) | track levels above and below the row, nearest first |
 | -rail | VSS for n, VDD for p | the ring's net |
 | -join | 1 | 1 joins, in met3 at the row's nearer end, each net that has tracks on both sides |
