@@ -1,5 +1,5 @@
-# Figures of the comparator bench from its waveform file. signoff runs this
-# after each run of benches/comparator.sp, in the run's folder.
+# Figures of the comparator bench from its waveform file, which signoff
+# reads after each run of benches/comparator.sp.
 
 namespace eval comparator {
     variable period 93.75e-9
@@ -10,7 +10,7 @@ namespace eval comparator {
     variable charge_levels {0.6 0.3 0.15 0.075}
     variable charge_after {0.6 0}
     variable columns {time v(clk) v(vdda) v(inp) v(inn) v(outp) v(outn) i(vsupply)
-        v(xdut.dp) v(xdut.dn) i(vammeter) v(cg)}
+        v(xdut.dp) v(xdut.dn) v(xdut.cs) i(vammeter) v(cg)}
     variable input_before 0.3e-9      ;# input read this long before the CLK edge
     variable decision_before 0.6e-9   ;# decision read this long before CLK falls
     variable rail 0.9                 ;# share of VDDA that a decided output reaches
