@@ -107,22 +107,23 @@ proc comparator::value_at {waveform name t} {
     return [expr {$v1 + ($v2 - $v1) * ($t - $t1) / ($t2 - $t1)}]
 }
 
-# Trapezoidal integral of a column, or of the product of two, from t1 to t2.
+# Trapezoidal integral of a column, or of the product of two, from t1 to t2,
+# over the window's samples only.
 proc comparator::integral {waveform name t1 t2 {factor ""}} {
     set times [dict get $waveform time]
-    set values [dict get $waveform $name]
+    set start [locate $times $t1]
+    set stop [expr {min([locate $times $t2] + 1, [llength $times] - 1)}]
+    set values [lrange [dict get $waveform $name] $start $stop]
     if {$factor ne ""} {
-        set values [lmap v $values w [dict get $waveform $factor] {expr {$v * $w}}]
-        dict set waveform product $values
-        set name product
+        set values [lmap v $values w [lrange [dict get $waveform $factor] $start $stop] {expr {$v * $w}}]
     }
-    set first [expr {[locate $times $t1] + 1}]
-    set last [locate $times $t2]
-    set points [list [list $t1 [value_at $waveform $name $t1]]]
-    for {set i $first} {$i <= $last} {incr i} {
+    set times [lrange $times $start $stop]
+    set window [dict create time $times value $values]
+    set points [list [list $t1 [value_at $window value $t1]]]
+    for {set i [expr {[locate $times $t1] + 1}]} {$i <= [locate $times $t2]} {incr i} {
         lappend points [list [lindex $times $i] [lindex $values $i]]
     }
-    lappend points [list $t2 [value_at $waveform $name $t2]]
+    lappend points [list $t2 [value_at $window value $t2]]
     set sum 0.0
     foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
         lassign $a ta va
