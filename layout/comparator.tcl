@@ -73,7 +73,7 @@ proc comparator::connect {x targets {span {}}} {
         if {$layer eq "metal2"} {
             if {$x < $x1 + 0.2 || $x > $x2 - 0.2} {
                 set end [expr {$x < $x1 ? $x1 : $x2}]
-                matched::rect metal2 [list [expr {min($end, $x) - 0.2}] [expr {$y - $h}] [expr {max($end, $x) + 0.2}] [expr {$y + $h}]]
+                matched::rect metal2 [list [expr {min($end, $x) - 0.2}] $y1 [expr {max($end, $x) + 0.2}] $y2]
             }
         } elseif {$layer eq "metal1"} {
             set inside [expr {$x >= $x1 + 0.5 && $x <= $x2 - 0.5}]
@@ -186,7 +186,7 @@ proc comparator::build {} {
     name CLKB 0 [lindex [metal $reset {track above CLKB}] 1 1]
     foreach sign {-1 1} {
         set x [expr {$sign * $x_ibias}]
-        lassign [connect $x [list $decap {track below IBIAS} $tail {port IREF} $bias {track below IBIAS}] [list $top]]
+        connect $x [list $decap {track below IBIAS} $tail {port IREF} $bias {track below IBIAS}] [list $top]
         set x [expr {$sign * $x_cs}]
         connect $x [list $tail {port IOUT} $bias {track above CS} $pair {port CS} $pair {port S}]
         set x [expr {$sign * $x_x}]

@@ -144,9 +144,6 @@ proc matched::draw_device_row {caller name kind ring_type rail join devices leve
     set ends [dict create]
     foreach terminal $terminals {
         lassign $terminal net side tx ty
-        if {![dict exists $level_y $side,$net]} {
-            error "$caller: net $net has no track $side the row"
-        }
         set y [dict get $level_y $side,$net]
         riser $tx $ty $y [expr {$side eq "above" ? $column_width : $via1_size}]
         via1_at $tx $y
@@ -161,9 +158,6 @@ proc matched::draw_device_row {caller name kind ring_type rail join devices leve
     set middle [expr {($inner_x1 + $inner_x2) / 2.0}]
     dict for {key level} $level_nets {
         lassign [split $key ,] side
-        if {![dict exists $ends $side,[lindex $level 0]]} {
-            error "$caller: net [lindex $level 0] has a track $side the row but no terminal there"
-        }
         if {[llength $level] == 1} {
             set net [lindex $level 0]
             set over [expr {$net eq $rail ? $ring_width : 0.0}]
@@ -171,9 +165,6 @@ proc matched::draw_device_row {caller name kind ring_type rail join devices leve
         } else {
             set spans {}
             foreach net [lsearch -all -inline -not -exact $level narrow] {
-                if {![dict exists $ends $side,$net]} {
-                    error "$caller: net $net has a track $side the row but no terminal there"
-                }
                 set xs [dict get $ends $side,$net]
                 lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - $reach}] [expr {[tcl::mathfunc::max {*}$xs] + $reach}]]
             }
