@@ -1,4 +1,4 @@
-CELLS := unit_cap cap_array guard_ring nwell_guard_ring nmos_pair pmos_pair current_mirror transmission_gate comparator
+CELLS := unit_cap cap_array binary_array finger_cap guard_ring nwell_guard_ring nmos_pair pmos_pair current_mirror transmission_gate comparator
 CONFIGS := primitives sar_adc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -45,7 +45,7 @@ model-tests:
 # The benches' hand checks run on the netlists that signoff extracts.
 bench-tests: all
 	@mkdir -p build/test
-	@signoff extract signoff/primitives.toml cap_array transmission_gate > build/test/extract.log 2>&1 || { cat build/test/extract.log; exit 1; }
+	@signoff extract signoff/primitives.toml cap_array binary_array finger_cap transmission_gate > build/test/extract.log 2>&1 || { cat build/test/extract.log; exit 1; }
 	@signoff extract signoff/sar_adc.toml comparator >> build/test/extract.log 2>&1 || { cat build/test/extract.log; exit 1; }
 	@rm -f build/test/bench.result; TEST_SUITE=bench tclsh tests/all.tcl > build/test/bench.log 2>&1; \
 	status=$$?; \

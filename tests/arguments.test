@@ -97,6 +97,51 @@ test cap_array-off-centroid-unknown {-off_centroid of a group that is not in the
     matched::cap_array -dir $dir -map {AB BA} -off_centroid {C}
 } -returnCodes error -match glob -result {*-off_centroid names C*}
 
+test cap_array-unknown-routing {a routing mode other than channel or under is refused} -body {
+    matched::cap_array -dir $dir -map {AB BA} -routing diagonal
+} -returnCodes error -match glob -result {*-routing must be channel or under, got 'diagonal'*}
+
+# A 2 um unit holds five tracks under it, so a sixth group in one column is
+# one too many.
+test cap_array-under-too-many-tracks {a column with more groups than tracks fit under a unit is refused} -body {
+    matched::cap_array -dir $dir -routing under -width 2.0 -length 2.0 \
+        -map {A B C D E F} -off_centroid {A B C D E F}
+} -returnCodes error -match glob -result {*column 1 of -map needs 6 bottom-plate tracks under its units, and a unit 2.0 um wide holds 5*}
+
+test cap_array-under-tracks-at-limit {five groups in one column of 2 um units are drawn} -body {
+    dict get [matched::cap_array -dir $dir -name under_five -routing under -width 2.0 -length 2.0 \
+        -map {A B C D E} -off_centroid {A B C D E}] groups
+} -result {A B C D E}
+
+# BINARY MAP
+test binary_map-unknown-option {an unknown option is refused} -body {
+    matched::binary_map -bits 6 -size 8
+} -returnCodes error -match glob -result {*unknown option -size*}
+
+test binary_map-zero-bits {zero bits are refused} -body {
+    matched::binary_map -bits 0
+} -returnCodes error -match glob -result {*-bits must be from 1 to 25, got 0*}
+
+test binary_map-too-many-bits {26 bits leave no letter for the termination} -body {
+    matched::binary_map -bits 26
+} -returnCodes error -match glob -result {*-bits must be from 1 to 25, got 26*}
+
+test binary_map-garbled-bits {a bit count that is no whole number is refused} -body {
+    matched::binary_map -bits 6.5
+} -returnCodes error -match glob -result {*-bits must be a whole number, got '6.5'*}
+
+test binary_map-odd-rows {an odd row count is refused} -body {
+    matched::binary_map -bits 6 -rows 9 -columns 8
+} -returnCodes error -match glob -result {*-rows and -columns must be even, got 9 x 8*}
+
+test binary_map-does-not-fit {seven bits need 128 units, one more bit than an 8 x 8 core holds} -body {
+    matched::binary_map -bits 7 -rows 8 -columns 8
+} -returnCodes error -match glob -result {*7 bits need 128 units with the termination, and a core of 8 x 8 holds 64*}
+
+test binary_map-just-fits {six bits fill an 8 x 8 core} -body {
+    string first . [join [dict get [matched::binary_map -bits 6 -rows 8 -columns 8] map] ""]
+} -result -1
+
 # GUARD RING
 test guard_ring-unknown-option {an unknown option is refused} -body {
     matched::guard_ring -dir $dir -well n

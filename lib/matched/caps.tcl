@@ -10,6 +10,12 @@ namespace eval matched {
     variable strap_width 0.6
     variable strap_space 0.5
     variable via2_size 0.28
+    variable capm_metal3_rule 1.34
+    variable via2_capm_space 0.1
+    variable via2_metal3_surround 0.025
+    variable via2_metal2_end 0.045
+    variable under_track_width 0.28
+    variable under_track_space 0.14
 }
 
 # MIM DEVICE
@@ -179,6 +185,37 @@ proc matched::cap_array {args} {
     variable build_dir
     variable mim_least
     variable mim_most
+    set caller matched::cap_array
+    set o [options $caller [list -name cap_array -map {} -groups {} -off_centroid {} \
+        -width 3.0 -length 3.0 -routing channel -dir $build_dir] $args]
+    set name [cell_name $caller [dict get $o -name]]
+    set width [length $caller -width [dict get $o -width] $mim_least $mim_most]
+    set length [length $caller -length [dict get $o -length] $mim_least $mim_most]
+    set routing [dict get $o -routing]
+    if {$routing ni {channel under}} {
+        error "$caller: -routing must be channel or under, got '$routing'"
+    }
+    lassign [parse_map $caller [dict get $o -map] [dict get $o -groups] [dict get $o -off_centroid]] rows groups
+    check_centroid $caller $rows $groups [dict get $o -off_centroid]
+    if {$routing eq "under"} {
+        check_under_slots $caller $rows $groups $width
+    }
+
+    set previous [start_cell $caller $name]
+    if {$routing eq "under"} {
+        lassign [under_array $rows $groups $width $length] ports pitch
+    } else {
+        lassign [channel_array $rows $groups $width $length] ports pitch
+    }
+    set result [finish_cell $name [dict get $o -dir] $ports $previous]
+    dict set result groups $groups
+    dict set result pitch $pitch
+    return $result
+}
+
+# CHANNEL ROUTING
+# Each row of units has a channel beside it with one met2 track per group.
+proc matched::channel_array {rows groups width length} {
     variable capm_metal3_space
     variable tab_width
     variable track_width
@@ -187,16 +224,6 @@ proc matched::cap_array {args} {
     variable bar_width
     variable strap_width
     variable strap_space
-    set caller matched::cap_array
-    set o [options $caller [list -name cap_array -map {} -groups {} -off_centroid {} \
-        -width 3.0 -length 3.0 -dir $build_dir] $args]
-    set name [cell_name $caller [dict get $o -name]]
-    set width [length $caller -width [dict get $o -width] $mim_least $mim_most]
-    set length [length $caller -length [dict get $o -length] $mim_least $mim_most]
-    lassign [parse_map $caller [dict get $o -map] [dict get $o -groups] [dict get $o -off_centroid]] rows groups
-    check_centroid $caller $rows $groups [dict get $o -off_centroid]
-
-    set previous [start_cell $caller $name]
     set geometry [mim_geometry $width $length]
 
     # UNIT FRAME
@@ -373,8 +400,254 @@ proc matched::cap_array {args} {
     set ports [list TOP [list metal4 $join] {*}$group_ports \
         DUMMY_TOP [list metal4 $outer_low] \
         DUMMY_BOTTOM [list metal3 [list $unit_w 0 $pitch_x $unit_h]]]
-    set result [finish_cell $name [dict get $o -dir] $ports $previous]
-    dict set result groups $groups
-    dict set result pitch [list $pitch_x $pitch_y]
-    return $result
+    return [list $ports [list $pitch_x $pitch_y]]
+}
+
+# ROUTING UNDER THE UNITS
+# Magic's MIM generator brings the bottom plate out to a via3 contact 1.66 um
+# to the right of the capm, which would set the pitch. The under-routed unit
+# drops that contact and grows its plate below the capm instead, where a via2
+# reaches it from a met2 track.
+proc matched::under_mim_cell {width length} {
+    variable via2_capm_space
+    variable via2_size
+    variable via2_metal3_surround
+    set name [string map {. p} "matched_mim_under_${width}x${length}"]
+    if {$name in [cellname list allcells]} {
+        return $name
+    }
+    set mim [mim_cell $width $length]
+    set geometry [mim_geometry $width $length]
+    lassign [dict get $geometry metal3] mx1 my1 mx2 my2
+    lassign [dict get $geometry capm] cx1 cy1 cx2 cy2
+    set surround [expr {$cx1 - $mx1}]
+    set landing [expr {$via2_capm_space + $via2_size + $via2_metal3_surround}]
+
+    set parent [cellname list self]
+    cellname create $name
+    load $name -silent
+    place_cell $mim 0 0
+    box_um [list [expr {$cx2 + $surround}] [expr {$my1 - 1.0}] [expr {$mx2 + 1.0}] [expr {$my2 + 1.0}]]
+    erase via3
+    erase m4
+    erase m3
+    rect metal3 [list $mx1 [expr {$cy1 - $landing}] [expr {$cx2 + $surround}] $cy1]
+    if {$parent ne ""} {
+        load $parent -silent
+    }
+    return $name
+}
+
+# The unit's capm, its plate's surround and the depth of the via landing
+# below the capm, in um.
+proc matched::under_geometry {width length} {
+    variable via2_capm_space
+    variable via2_size
+    variable via2_metal3_surround
+    set geometry [mim_geometry $width $length]
+    lassign [dict get $geometry metal3] mx1
+    set capm [dict get $geometry capm]
+    return [dict create capm $capm surround [expr {[lindex $capm 0] - $mx1}] \
+        landing [expr {$via2_capm_space + $via2_size + $via2_metal3_surround}]]
+}
+
+# Track centres across a unit, from its capm's left edge, for k tracks. The
+# vias must land inside the plate, so the slots span the capm and its
+# surround less the via's own half width and met3 surround.
+proc matched::under_slots {width surround} {
+    variable via2_size
+    variable via2_metal3_surround
+    variable under_track_width
+    variable under_track_space
+    set margin [expr {$via2_size / 2.0 + $via2_metal3_surround}]
+    set span [expr {$width + 2 * $surround - 2 * $margin}]
+    set pitch [expr {$under_track_width + $under_track_space}]
+    return [expr {int(floor($span / $pitch + 1e-9)) + 1}]
+}
+
+proc matched::under_positions {width slots k} {
+    variable under_track_width
+    variable under_track_space
+    set pitch [expr {$under_track_width + $under_track_space}]
+    set step 0
+    if {$k > 1} {
+        set step [expr {($slots - 1) / ($k - 1)}]
+    }
+    set positions {}
+    for {set i 0} {$i < $k} {incr i} {
+        lappend positions [on_grid [expr {$width / 2.0 + ($i - ($k - 1) / 2.0) * $step * $pitch}]]
+    }
+    return $positions
+}
+
+# Tracks that each core column needs, as a list per column, in track order.
+proc matched::column_tracks {rows groups} {
+    set tracks [concat $groups .]
+    set nc [llength [lindex $rows 0]]
+    set columns {}
+    for {set c 0} {$c < $nc} {incr c} {
+        set present [lsort -unique [lmap row $rows {lindex $row $c}]]
+        lappend columns [lmap track $tracks {expr {$track in $present ? $track : [continue]}}]
+    }
+    return $columns
+}
+
+proc matched::check_under_slots {caller rows groups width} {
+    set geometry [under_geometry $width $width]
+    set slots [under_slots $width [dict get $geometry surround]]
+    set c 0
+    foreach tracks [column_tracks $rows $groups] {
+        incr c
+        if {[llength $tracks] > $slots} {
+            error "$caller: column $c of -map needs [llength $tracks] bottom-plate tracks under its units, and a unit $width um wide holds $slots"
+        }
+    }
+}
+
+proc matched::up_to_grid {um {step 0.05}} {
+    return [on_grid [expr {ceil($um / $step - 1e-6) * $step}]]
+}
+
+proc matched::under_array {rows groups width length} {
+    variable capm_metal3_rule
+    variable via2_capm_space
+    variable via2_size
+    variable via2_metal2_end
+    variable under_track_width
+    variable track_width
+    variable track_space
+    variable bar_width
+    set unit [under_mim_cell $width $length]
+    set geometry [under_geometry $width $length]
+    lassign [dict get $geometry capm] cx1 cy1
+    set surround [dict get $geometry surround]
+    set landing [dict get $geometry landing]
+
+    # UNIT FRAME
+    # Every box below is taken from the unit's capm corner.
+    set pitch_x [up_to_grid [expr {$width + $surround + $capm_metal3_rule}]]
+    set pitch_y [up_to_grid [expr {$length + $landing + $capm_metal3_rule}]]
+    set via_y [on_grid [expr {-$via2_capm_space - $via2_size / 2.0}]]
+    set via_reach [expr {$via2_size / 2.0 + $via2_metal2_end}]
+    set track_h [expr {$under_track_width / 2.0}]
+    set bar_h [expr {$bar_width / 2.0}]
+
+    set nr [llength $rows]
+    set nc [llength [lindex $rows 0]]
+    set last_r [expr {$nr + 1}]
+    set last_c [expr {$nc + 1}]
+    set kind [dict create]
+    for {set r 0} {$r <= $last_r} {incr r} {
+        for {set c 0} {$c <= $last_c} {incr c} {
+            set unit_kind ring
+            if {$r > 0 && $r <= $nr && $c > 0 && $c <= $nc} {
+                set unit_kind [lindex $rows [expr {$nr - $r}] [expr {$c - 1}]]
+            }
+            dict set kind $r,$c $unit_kind
+        }
+    }
+
+    # UNITS
+    for {set r 0} {$r <= $last_r} {incr r} {
+        for {set c 0} {$c <= $last_c} {incr c} {
+            place_cell $unit [expr {$c * $pitch_x - $cx1}] [expr {$r * $pitch_y - $cy1}]
+        }
+    }
+
+    # DUMMY RING BOTTOM PLATES
+    foreach r [list 0 $last_r] {
+        for {set c 0} {$c < $last_c} {incr c} {
+            set y [expr {$r * $pitch_y}]
+            rect metal3 [list [expr {$c * $pitch_x + $width + $surround}] [expr {$y - $landing}] \
+                [expr {($c + 1) * $pitch_x - $surround}] [expr {$y + $length + $surround}]]
+        }
+    }
+    foreach c [list 0 $last_c] {
+        for {set r 0} {$r < $last_r} {incr r} {
+            set x [expr {$c * $pitch_x}]
+            rect metal3 [list [expr {$x - $surround}] [expr {$r * $pitch_y + $length + $surround}] \
+                [expr {$x + $width + $surround}] [expr {($r + 1) * $pitch_y - $landing}]]
+        }
+    }
+
+    # GROUP BUSES
+    # One met3 bus per group below the ring, at the capm.11 distance from it.
+    set bus_top [expr {-[up_to_grid $capm_metal3_rule]}]
+    set bus_x1 [expr {-$surround}]
+    set bus_x2 [expr {$last_c * $pitch_x + $width + $surround}]
+    set bus_y [dict create]
+    set group_ports {}
+    set k 0
+    foreach group $groups {
+        set y2 [expr {$bus_top - $k * ($track_width + $track_space)}]
+        set y1 [expr {$y2 - $track_width}]
+        set bus [list $bus_x1 $y1 $bus_x2 $y2]
+        rect metal3 $bus
+        dict set bus_y $group [expr {($y1 + $y2) / 2.0}]
+        lappend group_ports $group [list metal3 $bus]
+        incr k
+    }
+
+    # BOTTOM-PLATE TRACKS
+    # Each column carries one met2 track for every group that has a unit in
+    # it, from the bus up to that group's highest unit. Core dummies land on
+    # the ring's bottom row instead of a bus.
+    set slots [under_slots $width $surround]
+    set c 0
+    foreach tracks [column_tracks $rows $groups] {
+        incr c
+        set x0 [expr {$c * $pitch_x}]
+        foreach track $tracks x [under_positions $width $slots [llength $tracks]] {
+            set x [expr {$x0 + $x}]
+            set top ""
+            for {set r 1} {$r <= $nr} {incr r} {
+                if {[dict get $kind $r,$c] eq $track} {
+                    set y [expr {$r * $pitch_y + $via_y}]
+                    via2_at $x $y
+                    set top $y
+                }
+            }
+            if {$track eq "."} {
+                set low $via_y
+            } else {
+                set low [dict get $bus_y $track]
+            }
+            via2_at $x $low
+            rect metal2 [list [expr {$x - $track_h}] [expr {$low - $via_reach}] \
+                [expr {$x + $track_h}] [expr {$top + $via_reach}]]
+        }
+    }
+
+    # TOP-PLATE GRID
+    # A met4 bar along each core row joins the top plates, and two spines in
+    # the gaps beside the ring join the bars. No bar crosses the gaps between
+    # rows, where the tracks lie open.
+    set spine_left [expr {($width + $pitch_x) / 2.0}]
+    set spine_right [expr {$nc * $pitch_x + $spine_left}]
+    for {set r 1} {$r <= $nr} {incr r} {
+        set y [expr {$r * $pitch_y + $length / 2.0}]
+        rect metal4 [list [expr {$spine_left - $bar_h}] [expr {$y - $bar_h}] [expr {$spine_right + $bar_h}] [expr {$y + $bar_h}]]
+    }
+    set spine_y1 [expr {$pitch_y + $length / 2.0 - $bar_h}]
+    set spine_y2 [expr {$nr * $pitch_y + $length / 2.0 + $bar_h}]
+    set spine [list [expr {$spine_left - $bar_h}] $spine_y1 [expr {$spine_left + $bar_h}] $spine_y2]
+    rect metal4 $spine
+    rect metal4 [list [expr {$spine_right - $bar_h}] $spine_y1 [expr {$spine_right + $bar_h}] $spine_y2]
+
+    # DUMMY TOP PLATES
+    set ring_x1 [expr {$width / 2.0 - $bar_h}]
+    set ring_x2 [expr {$last_c * $pitch_x + $width / 2.0 + $bar_h}]
+    set ring_y1 [expr {$length / 2.0 - $bar_h}]
+    set ring_y2 [expr {$last_r * $pitch_y + $length / 2.0 + $bar_h}]
+    set ring_low [list $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + $bar_width}]]
+    rect metal4 $ring_low
+    rect metal4 [list $ring_x1 [expr {$ring_y2 - $bar_width}] $ring_x2 $ring_y2]
+    rect metal4 [list $ring_x1 $ring_y1 [expr {$ring_x1 + $bar_width}] $ring_y2]
+    rect metal4 [list [expr {$ring_x2 - $bar_width}] $ring_y1 $ring_x2 $ring_y2]
+
+    set ports [list TOP [list metal4 $spine] {*}$group_ports \
+        DUMMY_TOP [list metal4 $ring_low] \
+        DUMMY_BOTTOM [list metal3 [list [expr {$width + $surround}] [expr {-$landing}] \
+            [expr {$pitch_x - $surround}] [expr {$length + $surround}]]]]
+    return [list $ports [list $pitch_x $pitch_y]]
 }
