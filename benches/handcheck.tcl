@@ -98,6 +98,34 @@ proc handcheck::between {capacitors node {other ""}} {
     return $total
 }
 
+# Ports of a subcircuit in their order.
+proc handcheck::subckt_ports {netlist cell} {
+    if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)\$" $netlist -> ports]} {
+        error "the netlist has no subcircuit $cell"
+    }
+    return [string trim $ports]
+}
+
+# Weights of the groups of a binary array by hand, in the order of the
+# subcircuit's ports: the first port is the top plate and the next count
+# ports are the groups, the last of them the reference. A bench that wires
+# its sources by position therefore sees exactly these weights.
+proc handcheck::group_weights {netlist cell mim count} {
+    set ports [subckt_ports $netlist $cell]
+    if {[llength $ports] < $count + 1} {
+        error "$cell has [llength $ports] ports, fewer than the top plate and $count groups"
+    }
+    set top [lindex $ports 0]
+    set groups [lrange $ports 1 $count]
+    set capacitors [capacitors $netlist $mim]
+    set values [lmap group $groups {between $capacitors $top $group}]
+    set reference [lindex $values end]
+    if {$reference <= 0.0} {
+        error "group [lindex $groups end] of $cell has no capacitance to $top"
+    }
+    return [lmap value $values {expr {$value / $reference}}]
+}
+
 # COMPARISON
 proc handcheck::within {measured expected relative {absolute 0.0}} {
     return [expr {abs($measured - $expected) <= $absolute + $relative * abs($expected)}]
@@ -154,4 +182,108 @@ proc handcheck::run_deck {deck netlist dir {vdd 1.8} {params {}}} {
         error "ngspice failed on [file tail $deck]: $line"
     }
     return $output
+}
+
+# FINGER CAPACITOR
+namespace eval handcheck {
+    variable finger_tolerance 0.10
+}
+
+# Magic's sidewall rule for one metal in the nominal extraction, as {value
+# offset}. Two edges of different nets at a separation s couple by
+# value / (s + offset) aF for each um that they face.
+proc handcheck::sidewall_rule {tech layer} {
+    set channel [open $tech]
+    set lines [split [read $channel] \n]
+    close $channel
+    set nominal 0
+    set rules {}
+    foreach line $lines {
+        if {[regexp {^\s*variants\s+(\S+)} $line -> variants]} {
+            set nominal [expr {"()" in [split $variants ,] || $variants eq "*"}]
+            continue
+        }
+        if {!$nominal || ![regexp "^\\s*defaultsidewall\\s+\\S+\\s+${layer}(\\s|\$)" $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words - - - value offset
+        if {$offset eq ""} {
+            set offset 0.0
+        }
+        if {[llength $words] > 5 || ![string is double -strict $value] || ![string is double -strict $offset]} {
+            error "sidewall rule for $layer not read: [string trim $line]"
+        }
+        lappend rules [list $value $offset]
+    }
+    if {[llength $rules] == 0} {
+        error "[file tail $tech] has no nominal sidewall rule for $layer"
+    }
+    if {[llength $rules] > 1} {
+        error "[file tail $tech] has [llength $rules] nominal sidewall rules for $layer"
+    }
+    return [lindex $rules 0]
+}
+
+# Coupling of two fingers drawn on metal1 and metal2 at the given space, in
+# F per um of their facing length.
+proc handcheck::finger_coupling {tech space} {
+    set total 0.0
+    foreach layer {metal1 metal2} {
+        lassign [sidewall_rule $tech $layer] value offset
+        set total [expr {$total + $value * 1e-18 / ($space + $offset)}]
+    }
+    return $total
+}
+
+# Sizes of the finger capacitor that a layout script draws, as a dict of
+# its options without the dash.
+proc handcheck::finger_sizes {script} {
+    set channel [open $script]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^matched::finger_cap\s+(.*)$} $text -> words]} {
+        error "[file tail $script] draws no finger capacitor"
+    }
+    set sizes [dict create]
+    foreach option {fingers length space} {
+        if {![regexp "\\s-$option\\s+(\\S+)" " $words" -> value] || ![string is double -strict $value]} {
+            error "[file tail $script] gives no number for -$option"
+        }
+        dict set sizes $option $value
+    }
+    return $sizes
+}
+
+# Each adjacent pair of fingers faces over the finger length less the gap at
+# the tip, which equals the space.
+proc handcheck::finger_facing {sizes} {
+    dict with sizes {
+        return [expr {($fingers - 1) * ($length - $space)}]
+    }
+}
+
+proc handcheck::finger_agrees {measured estimate} {
+    variable finger_tolerance
+    return [within $measured $estimate $finger_tolerance]
+}
+
+# The bench's capacitance against the hand estimate and against the sum of
+# the extracted capacitors between A and B, as two flags.
+proc handcheck::finger_value {figures netlist tech sizes} {
+    set values [figure $figures capacitance_ff]
+    if {[llength $values] != 1} {
+        error "capacitance_ff was printed [llength $values] times"
+    }
+    set measured [expr {$values * 1e-15}]
+    set estimate [expr {[finger_facing $sizes] * [finger_coupling $tech [dict get $sizes space]]}]
+    if {![file readable $netlist]} {
+        error "cannot read $netlist"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    # The cell holds no MIM unit, so the MIM constants are never used.
+    set extracted [between [capacitors $text {0.0 0.0}] A B]
+    return [list [finger_agrees $measured $estimate] [within $measured $extracted 1e-4]]
 }
