@@ -166,6 +166,10 @@ test under-nine-drc {ten groups from nine bits, 512 units in a 16 x 32 core, are
     helpers::drc_count nine
 } -result 0
 
+test under-nine-pitch {ten groups keep the pitch of seven} -body {
+    expr {[dict get $nine pitch] eq [dict get $six pitch]}
+} -result 1
+
 test under-nine-units {every unit of the ten-group array lands on its group's bus} -body {
     helpers::mim_counts [helpers::extracted_netlist nine $dir]
 } -result {{DUMMY_TOP DUMMY_BOTTOM} 100 {TOP A} 256 {TOP B} 128 {TOP C} 64 {TOP D} 32 {TOP E} 16 {TOP F} 8 {TOP G} 4 {TOP H} 2 {TOP I} 1 {TOP J} 1}

@@ -36,6 +36,7 @@ A common-centroid array of unit capacitors drawn from a group map. The map is a 
 | -groups | the letters of the map, sorted | order of the group ports; every letter of the map must be listed |
 | -off_centroid | (none) | groups allowed off the common centroid |
 | -width, -length | 3.0 | unit capm size, 2.0 to 30.0 um |
+| -routing | channel | how the bottom plates are reached: `channel` or `under` (below) |
 | -dir | build/mag | output folder |
 
 | port | layer | net |
@@ -47,7 +48,7 @@ A common-centroid array of unit capacitors drawn from a group map. The map is a 
 
 Each group's centroid must fall on the centre of the map, counted in rows and columns, or the map is refused. A group whose centroid may lie elsewhere (a single LSB unit, for example) must be named in `-off_centroid`. The returned dict adds the group order and the unit pitch.
 
-Routing follows the unit grid:
+With `-routing channel` (the default) the routing follows the unit grid:
 
 - The dummy ring's bottom plates are joined in met3 and its top plates by a met4 ring outside the array.
 - Every core row has its own channel with one met2 track per group. Rows of the lower half reach down into the channel below them and rows of the upper half up into the channel above, so that the core is routed alike on both sides of the middle channel.
@@ -60,6 +61,74 @@ Routing follows the unit grid:
 The map decides how evenly the extracted top-plate parasitics fall on the groups. A unit beside the dummy ring couples less to TOP than a unit in the middle, because its neighbour's top plate is DUMMY_TOP. With the map ABBA, BAAB, BAAB, ABBA, group A holds the four corners and the four inner places and group B all the other edge places, and the extraction gives 11.38 fF from A to TOP against 11.06 fF from B to TOP. That is about 1850 ppm of the 8-unit group and alone would break the cap_ratio row (1000 ppm). The checkerboard ABAB, BABA, ABAB, BABA gives both groups two corners and the same number of edge places, and the two parasitics come out equal (11.22 fF each). The sign-off instance therefore uses the checkerboard. These figures come from `signoff extract signoff/primitives.toml cap_array` (Magic's extraction, which takes no corner) at commit ec6e93d, with the map of layout/cap_array.tcl set to each of the two maps in turn. The unit is 19.85 fF at tt in the kit's continuous model, which signoff simulates: 2 fF/um2 over a capm that the model grows by 0.15 um on each side, 3.15 x 3.15 um.
 
 ![cap_array](cap_array.png)
+
+### Routing under the units
+
+A channel holds one 0.4 um track for every group in every row, so the row pitch grows with the group count, and a ten-group converter array would be more than twice the size of its units. With `-routing under` the bottom plates are reached from below instead:
+
+- Magic's MIM generator brings the bottom plate out to a via3 contact 1.66 um to the right of the capm. The under-routed unit drops that contact and grows its met3 plate 0.405 um below the capm, where a via2 lands 0.1 um from the capm (capm.8).
+- Each core column carries one met2 track for every group that has a unit in it. A track runs from its group's bus up to that group's highest unit in the column and lies within the column's bottom plates, so the met3 plates shield it from the top plate. Only the 1.2 um gaps between rows leave it open, and no top-plate metal runs over those gaps.
+- The track slots are 0.28 um wide at a 0.42 um pitch across the plate, and the tracks of a column are spread evenly over them. A 4.5 um unit holds 11 tracks and a 2 um unit holds 5, and a map that needs more in one column is refused.
+- Below the dummy ring, at the capm.11 distance of 1.34 um from its capm, one met3 bus per group crosses every column and takes that group's tracks. The buses are the group ports. A core dummy's track lands on the ring's bottom row instead.
+- A met4 bar along each core row joins the top plates, and two spines in the gaps beside the ring join the bars. The ring's top plates are joined by a met4 ring over the ring units.
+- The pitch is set by capm.11 alone: capm + 1.55 um across (0.2 um of plate and 1.34 um to the next capm) and capm + 1.75 um along a column (the 0.405 um landing and 1.34 um), for any number of groups.
+
+The channel routing is unchanged by this mode, and every existing cell comes out as before (the .mag files of the sign-off cells were compared with those of the commit before, timestamps left out).
+
+Area per unit for a 16 x 32 core of 4.5 um units, from `MAGIC_SCRIPT=doc/array_area.tcl magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc lib/run_magic.tcl` at commit 8c4abb7. The two-group map is a checkerboard and the ten-group map is `binary_map -bits 9`. The cell includes the dummy ring, the straps or buses and the top-plate grid.
+
+| groups | routing | pitch (um) | cell (um) | area per unit (um2) |
+|---|---|---|---|---|
+| 2 | channel | 7.75 x 7.10 | 265.87 x 128.60 | 66.8 |
+| 2 | under | 6.05 x 6.25 | 204.55 x 113.50 | 45.3 |
+| 10 | channel | 7.75 x 13.50 | 274.67 x 237.40 | 127.4 |
+| 10 | under | 6.05 x 6.25 | 204.55 x 119.90 | 47.9 |
+
+With ten groups the routing under the units takes 38 % of the channel routing's area. The ten buses add 6.4 um to the height, and nothing else grows with the group count.
+
+![binary_array](binary_array.png)
+
+## matched::binary_map
+
+A common-centroid map for a binary-weighted array, for `cap_array` to draw. It returns a dict with the map rows (`map`), the group letters from the largest group to the termination (`groups`), the units of each group (`units`) and the two single units (`off_centroid`), so that the result feeds `cap_array` directly:
+
+    set map [matched::binary_map -bits 6 -rows 8 -columns 8]
+    matched::cap_array -name binary_array -routing under -width 4.5 -length 4.5 \
+        -map [dict get $map map] -groups [dict get $map groups] \
+        -off_centroid [dict get $map off_centroid]
+
+| option | default | meaning |
+|---|---|---|
+| -bits | 6 | N, for groups of 2^(N−1) down to 1 unit and one termination unit, 1 to 25 |
+| -rows, -columns | 8 | core size, even, at least 2^N units; the rest are dummies |
+
+Group A holds 2^(N−1) units, B half as many, and so on down to the single unit of bit N, which is followed by the termination unit. Every unit is paired with its mirror through the core's centre, so each group of two or more units, built of whole pairs, has its centroid exactly at the centre. The pairs are taken from the centre outwards, from the two diagonals of quadrants in turn in Thue-Morse order, and dealt out by the ruler sequence: every second pair to the largest group, every fourth to the next, and so on. So every group of four or more units has units in all four quadrants and reaches from the centre to the edge, and the innermost pair holds the two single units, on the two cells diagonally next to the centre. Cells left over after 2^N units stay dummies at the edge of the core. A core that cannot hold 2^N units, or has an odd side, is refused with a message that gives the counts.
+
+tests/binary_array.test checks these properties for 6 bits in 8 x 8, 9 bits in 16 x 32 and 4 bits in 4 x 8 (16 dummies). The mean distance from the centre of every group of eight or more units is within 15 % of the whole core's.
+
+## matched::finger_cap
+
+A metal finger capacitor between two nets, for values from about 1 fF to 30 fF that no MIM unit reaches. The fingers of A and B alternate at one pitch, and each finger is drawn on met1 with met2 directly above it. The A fingers rise from a spine along the bottom and the B fingers hang from a spine along the top, so each tip stands off the other net's spine by the space. A via1 at the root of every finger ties its met1 and met2 in parallel through the spine. The generator draws nothing else, so the parent must keep the field under and around the capacitor clear of metal, diffusion and poly, or the value moves.
+
+| option | default | meaning |
+|---|---|---|
+| -name | finger_cap | cell name |
+| -fingers | 8 | finger count, a whole number of at least 2, A first |
+| -length | 6.3 | finger length from its spine, at least 1.0 um |
+| -width | 0.14 | finger width, 0.14 to 3.0 um |
+| -space | 0.14 | space between fingers and gap at each tip, 0.14 to 0.5 um |
+| -dir | build/mag | output folder |
+
+| port | layer | net |
+|---|---|---|
+| A | met1 | bottom spine and its fingers |
+| B | met1 | top spine and its fingers |
+
+The limits follow the metal rules. 0.14 um is the least width and space of met1 and met2, and metal wider than 3 um would need 0.28 um of space. A finger must be at least 1 um long, so that with a tip gap of up to 0.5 um every pair of neighbours still faces over half of the shortest finger. The spines are 0.32 um wide, the height of a via1 landing.
+
+The returned dict adds `facing_length`, the length over which A and B fingers face each other, (fingers − 1) × (length − space) in um, and the value follows it. Magic's extraction couples two edges of different nets at a separation s by value / (s + offset) aF per um, with 44 aF and 0.25 um for met1 and 50 aF and 0.3 um for met2 in the nominal rules of sky130A.tech. At 0.14 um this gives 0.2265 fF per um of facing length for a finger pair on both metals, so each um of finger length adds 1.58 fF to the 8-finger cell. In tests/finger_cap.test six variants pass Magic's full DRC, from 2 fingers of 4.25 um (1.00 fF, 0.54 x 5.03 um) to 16 fingers of 9 um (30.6 fF, 4.46 x 9.78 um), the values from Magic's extraction.
+
+![finger_cap](finger_cap.png)
 
 ## matched::guard_ring
 
@@ -205,6 +274,8 @@ A single finger has no neighbour on its gate side, so the row takes gates down t
 |---|---|---|
 | unit_cap | layout/unit_cap.tcl | one 3.0 x 3.0 um unit |
 | cap_array | layout/cap_array.tcl | groups A and B, 8 units each, checkerboard 4 x 4 core in a dummy ring (36 units) |
+| binary_array | layout/binary_array.tcl | `binary_map -bits 6` in an 8 x 8 core of 4.5 x 4.5 um units (32, 16, 8, 4, 2, 1 and the termination), dummy ring of 36 units, routed under the units |
+| finger_cap | layout/finger_cap.tcl | 8 fingers of 6.3 um, width and space 0.14 um, facing over 43.12 um (10.03 fF) |
 | guard_ring | layout/guard_ring.tcl | p+ ring round an empty 10 x 10 um box |
 | nwell_guard_ring | layout/nwell_guard_ring.tcl | n+ ring in nwell round an empty 10 x 10 um box |
 | nmos_pair | layout/nmos_pair.tcl | nfet_01v8 pair, ABBA, 4 fingers each of W 6 um and L 3 um (W 24 um), in a p+ ring |
@@ -216,6 +287,8 @@ Each has an xschem schematic of the same name in xschem/. In `signoff run signof
 
 Signoff's LVS refuses an analog cell whose schematic holds no device, and a ring round an empty box holds none. Until that changes, the two rings stay on the pending list and tests/guard_ring.test stands in. It extracts each ring with Magic and checks that the netlist holds the one port and no device, and that the tap, the met1 strap and (for the n ring) the nwell close round the box.
 
+The same refusal meets finger_cap, whose schematic holds its two pins and no device (the coupling is wiring, which LVS does not compare). It has its own 'tool:' row, and tests/finger_cap.test stands in. The test extracts the cell with Magic and checks that the netlist has the ports A and B in that order, no device and no node but A, B and the substrate (Magic's VSUBS, which only the wiring capacitors reach), and that A couples to B within 10 % of the hand estimate. In `signoff extract` the substrate becomes untied_substrate, tied to ground through 1 mOhm. In run S2 (below) drc, lvs and pex pass on binary_array, and drc and pex on finger_cap.
+
 ## Benches
 
 The benches in benches/ are plain ngspice decks that signoff runs on the extracted cells. Each prints its figures as "name = value".
@@ -223,18 +296,24 @@ The benches in benches/ are plain ngspice decks that signoff runs on the extract
 | bench | cell | what it does | figures |
 |---|---|---|---|
 | cap_ratio | cap_array | The top plate floats. Group A's bottom plate is pulsed from 0 to VDD and back, then group B's, with the dummies held at ground. The ratio of the two top-plate steps is C_A / C_B. | error_ppm (magnitude), signed_error_ppm, step_a_mv, step_b_mv |
+| binary_weights | binary_array | The top plate floats. Each group's bottom plate is pulsed from 0 to VDD and back in a slot of its own while the other groups and the dummies stay at ground. Each top-plate step over the termination unit's is that group's weight, and its error from 2^k is in units of the termination unit. | error_cu (the largest magnitude), weight_a to weight_f, error_a to error_f (signed), step_g_mv |
+| finger_value | finger_cap | A steps from 0 to VDD while a source holds B at 0 V, and that source's current is integrated on an even time grid. The charge over the step divided by the step is C_AB. The substrate also sits at 0 V, so its capacitance moves no charge into B. | capacitance_ff, charge_fc, step_v |
 | switch_resistance | transmission_gate | EN at VDD and ENB at ground. A sits 5 mV above and B 5 mV below a level swept from 0 to 1.2 V in 0.1 V steps. R is the 10 mV across over the current into A. | ron_ohm, current_ua and level_v at each level |
 | pair_offset | nmos_pair | Both devices diode-connected, each fed 10 uA. The offset is V(GA) − V(GB). | offset_mv, vgs_v |
 | mirror_ratio | current_mirror | 20 uA into IREF, and IOUT held at V(IREF) by a follower. The error is I(IOUT) / 20 uA − 1. | error_pct, vgs_v |
 
 The cap_ratio bench pulses each group from the same state, so the 1e15 Ohm leak that gives the top plate its DC point moves both steps alike (a staircase, B stepped on top of A, reads 0.006 ppm from the leak). The steps are read from the waveform on an even time grid, because ngspice keeps only seven digits of a measure, which alone is 0.5 ppm of a step. pair_offset and mirror_ratio take 20 Monte Carlo samples at tt, as the specification asks.
 
-The bench suite (`make bench-tests`, tests/bench) holds two of the benches against hand calculations at tt, 27 C and 1.8 V. It runs the decks with ngspice on the netlists of `signoff extract`.
+finger_value has no row, because its value is information for the trims that will use the generator, so `signoff run` skips it ("not run, as no row uses them") and its figures come from `signoff sim`.
+
+The bench suite (`make bench-tests`, tests/bench) holds four of the benches against hand calculations at tt, 27 C and 1.8 V. It runs the decks with ngspice on the netlists of `signoff extract`.
 
 - cap_ratio: each group's capacitance to TOP is summed from the extracted netlist, the MIM units sized by the kit's model and every wiring capacitor between TOP and that group added. A step must equal VDD times the group's share of all capacitance on TOP within 10 ppm, and the signed error must agree within 0.05 ppm plus 100 ppm of its value. On the sign-off array both steps read 891.47 mV and the hand values give C_A = C_B = 169.98 fF of 343.22 fF on TOP. A hand-written case in which group A has 1 fF more wiring to TOP (tests/cases/cap_array_skewed.spice) must read about +24,000 ppm, and about −23,400 ppm with A and B exchanged in its ports, where error_ppm must still be the magnitude. A swapped group shows as a change of sign, and a factor of 2 moves every step.
+- binary_weights (tests/bench/binary_weights.test): each group's capacitance to TOP is summed from the extracted netlist as for cap_ratio, and each weight must equal the group's capacitance over the termination unit's within 10 ppm. The hand weights are taken in the order of the subcircuit's ports, as the bench wires its sources by position. The run is repeated on a copy of the netlist whose group ports are reversed (G F E D C B A), where the bench reads weight_a near 1/32 and the hand check must follow. The reversed run must disagree with the hand weights of the native order, and the native run must disagree with hand weights doubled, so a swapped group or a factor of 2 cannot pass. error_cu must equal the largest |weight − 2^k| of the hand weights within 1e-5 Cu.
+- finger_value (tests/bench/finger_value.test): the capacitance must agree within 10 % with the facing length times the coupling per um that the sidewall rules of sky130A.tech give at the drawn space, read from the tech file, and within 100 ppm with the sum of the capacitors between A and B in the extracted netlist. On the sign-off cell the estimate is 43.12 um × 0.2265 fF/um = 9.765 fF, 2.7 % under the bench's 10.034 fF. The tips of the eight fingers face the other spine across the same gap, and at the same rate their 1.12 um add 0.25 fF, which is nearly all of the difference. tests/finger_cap.test extracts two wires 20 um long and 0.14 um apart on each metal, and each pair couples exactly as its rule gives.
 - switch_resistance: a separate operating point with 0.605 V on A and 0.595 V on B (tests/cases/switch_point.sp) gives the current into A and out of B. These agree within 1 ppm, and 10 mV over that current (251.6 Ohm at tt) must equal the bench's ron_ohm at 0.6 V within 10 ppm.
 
-The hand checks' own code (benches/handcheck.tcl) has cases of its own in tests/bench/handcheck.test: a garbled or missing figure, a kit parameter that is garbled or absent, a MIM unit without a size, a garbled capacitor, a difference just inside and just past the tolerance on both sides, a missing netlist and a deck that ngspice refuses.
+The hand checks' own code (benches/handcheck.tcl) has cases of its own in tests/bench/handcheck.test: a garbled or missing figure, a kit parameter that is garbled or absent, a MIM unit without a size, a garbled capacitor, a difference just inside and just past the tolerance on both sides, a missing netlist and a deck that ngspice refuses. The group weights are worked by hand on a three-group case in both port orders, and a netlist without the subcircuit, too few ports, a reference group with no capacitance and a garbled capacitor must fail. The finger check must fail on a tech file with a garbled or missing rule line, a rule given twice or only for a corner variant, a missing netlist and a figure that was not printed, and it has cases just inside and just past 10 % on both sides.
 
 ## Datasheet
 
@@ -243,6 +322,8 @@ Every figure below comes from one of two runs at commit 5af5505:
 - S: `signoff run signoff/primitives.toml`, at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, slow passives) and ff_cold (1.98 V, −40 C, fast passives), with Monte Carlo at tt.
 - X: `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME`, once for each bench at each crossing corner, outside CI. It prints the samples' sigma and range, which S leaves out, and at tt it gives the same three-sigma figures as S.
 - M: `signoff sim signoff/primitives.toml BENCH --corner tt --samples 300` for pair_offset and mirror_ratio, outside CI, at commit a28d041 (the same layouts and benches).
+- S2: `signoff run signoff/primitives.toml -v` at commit e4c48c1, the first with binary_array and finger_cap. Every figure of the older cells came out as in S.
+- F: `signoff sim signoff/primitives.toml finger_value --corner NAME` at tt, ss_hot and ff_cold, at commit e4c48c1.
 
 Areas and wiring capacitances come from S, which extracts without a corner. A wiring capacitance is the sum over all nets of the cell.
 
@@ -250,6 +331,8 @@ Areas and wiring capacitances come from S, which extracts without a corner. A wi
 |---|---|---|
 | unit_cap | 16.52 | 2.37 |
 | cap_array | 1371.53 | 127.37 |
+| binary_array | 4006.1 | 511.35 |
+| finger_cap | 15.72 | 12.13 |
 | guard_ring | 131.10 | 0.00 |
 | nwell_guard_ring | 133.63 | 11.19 |
 | nmos_pair | 367.05 | 33.90 |
@@ -265,6 +348,30 @@ Areas and wiring capacitances come from S, which extracts without a corner. A wi
 | top-plate step of one group (mV) | 891.47 | 803.44 | 978.95 | | S |
 
 The two groups have equal extracted capacitance (11.22 fF of wiring each), so the error that the bench prints is the simulator's rounding. unit_cap, guard_ring, nwell_guard_ring and pmos_pair have no bench in the specification.
+
+### binary_array
+
+| figure | tt | ss_hot | ff_cold | limit | run |
+|---|---|---|---|---|---|
+| binary_weights error_cu | 0.0227 | 0.0197 | 0.0264 | at most 0.05 | S2 |
+| weight_a (32) | 32.023 | 32.020 | 32.026 | | S2 |
+| weight_b (16) | 15.998 | 15.998 | 15.997 | | S2 |
+| weight_c (8) | 8.0181 | 8.0157 | 8.0211 | | S2 |
+| weight_d (4) | 4.0130 | 4.0112 | 4.0151 | | S2 |
+| weight_e (2) | 1.9991 | 1.9992 | 1.9989 | | S2 |
+| weight_f (1) | 1.0003 | 1.0002 | 1.0003 | | S2 |
+| termination step (mV) | 27.878 | 25.120 | 30.623 | | S2 |
+
+The error is wiring alone, since the row runs without mismatch. Each unit couples 2.1 to 2.3 fF of wiring to TOP beside its 43.25 fF of MIM at tt. A group's error in Cu is its own wiring less 2^k times the termination's, over the termination's capacitance, and the extraction gives 69.69, 34.23, 17.99, 9.17, 4.25, 2.16 and 2.15 fF from A to G. Group A couples 1.0 fF more than 32 times the termination's 2.15 fF, which is the 0.023 Cu at tt. The wiring does not follow the MIM over the cap corners, so the error is largest at cap low (ff_cold), where the units are smallest. The per-unit wiring does not follow a group's count of edge places or of track crossings in any simple way, and we have not traced it further.
+
+### finger_cap
+
+| figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| capacitance_ff | 10.034 | 10.034 | 10.034 | F |
+| charge_fc | 18.061 | 16.255 | 19.867 | F |
+
+Magic extracts one netlist without a corner (Cw0 A B 1.00338e-14), and a corner's capacitor setting reaches only the kit's own devices, so the value does not move with the corner. The bench has no row.
 
 ### transmission_gate
 
@@ -312,11 +419,12 @@ Twenty samples give sigma to about 16 % (one standard error), so the specificati
 
 ## Crossing corners
 
-signoff/primitives_crossings.toml includes the primitives' configuration and the locked crossing limits, and adds the corners ss_cold (1.62 V, −40 C, slow passives), ff_hot_low (1.62 V, 125 C, fast passives), ss_fast_passives (ss devices, 1.62 V, 125 C, fast passives) and ff_slow_passives (ff devices, 1.98 V, −40 C, slow passives). Every bench was run once at each of the five crossing corners (run X). Every row is met at every crossing corner, and nothing was mended.
+signoff/primitives_crossings.toml includes the primitives' configuration and the locked crossing limits, and adds the corners ss_cold (1.62 V, −40 C, slow passives), ff_hot_low (1.62 V, 125 C, fast passives), ss_fast_passives (ss devices, 1.62 V, 125 C, fast passives) and ff_slow_passives (ff devices, 1.98 V, −40 C, slow passives). Every bench was run once at each of the five crossing corners (run X). Every row is met at every crossing corner, and nothing was mended. binary_weights was run the same way at commit e4c48c1 with `signoff sim signoff/primitives_crossings.toml binary_weights --corner NAME`. Its figure follows only the cap corner, so ss_cold and ff_slow_passives repeat ss_hot, and ff_hot_low and ss_fast_passives repeat ff_cold.
 
 | bench | tt | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives | limit |
 |---|---|---|---|---|---|---|
 | cap_ratio error_ppm | 3.3e-9 | 8.0e-9 | 1.7e-8 | 1.7e-8 | 1.2e-8 | at most 1000 |
+| binary_weights error_cu | 0.0227 | 0.0197 | 0.0264 | 0.0264 | 0.0197 | at most 0.05 |
 | switch_resistance, largest ron_ohm | 778 | 1916 | 845 | 1234 | 434 | at most 2500 |
 | pair_offset, three sigma (mV) | 2.22 | 2.22 | 2.21 | 2.21 | 2.22 | at most 3 (stretch) |
 | mirror_ratio, three sigma (%) | 1.11 | 1.33 | 0.91 | 0.89 | 1.35 | at most 2 (stretch) |
@@ -336,3 +444,5 @@ The layout tests run inside Magic (`make layout-tests`). tests/arguments.test fe
 - Both flavours of the transmission gate extract to four nfet fingers on EN and four pfet fingers on ENB between A and B.
 - Eight variants (the smallest finger and gate, 12 fingers of W 3 um and L 2 um, a 1:3 and a 1:2 mirror, transmission gates of 2 fingers in both flavours and of 8 fingers) are clean in Magic's full DRC. The kit's KLayout deck runs only on the sign-off cells, inside signoff.
 - Without its ring the pair breaks Magic's tap rules.
+
+tests/binary_array.test draws the binary maps and the arrays routed under their units. Every unit of the six-bit array and of the ten-group array from `binary_map -bits 9` (512 units in a 16 x 32 core) lands on its group's bus in the extraction, both arrays are clean in Magic's full DRC at the pitch of 6.05 x 6.25 um, and every met2 track lies within a core column's bottom plates. Core dummies reach the ring's bottom plates, five groups in a column of 2 um units (the most that fit) are clean and extract apart, and the default routing draws the same cell as `-routing channel`. tests/arguments.test refuses an unknown routing mode, a sixth group in a column of 2 um units, and maps that do not fit (seven bits in 8 x 8, an odd side, zero or 26 bits, a bit count of 6.5). tests/finger_cap.test refuses a finger of 0.995 um, a width or space of 0.135 um, a width over 3 um, a space over 0.5 um and finger counts of 1 and 2.5.
