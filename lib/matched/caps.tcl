@@ -198,7 +198,7 @@ proc matched::cap_array {args} {
     lassign [parse_map $caller [dict get $o -map] [dict get $o -groups] [dict get $o -off_centroid]] rows groups
     check_centroid $caller $rows $groups [dict get $o -off_centroid]
     if {$routing eq "under"} {
-        check_under_slots $caller $rows $groups $width
+        check_under_slots $caller $rows $groups $width $length
     }
 
     set previous [start_cell $caller $name]
@@ -409,19 +409,15 @@ proc matched::channel_array {rows groups width length} {
 # drops that contact and grows its plate below the capm instead, where a via2
 # reaches it from a met2 track.
 proc matched::under_mim_cell {width length} {
-    variable via2_capm_space
-    variable via2_size
-    variable via2_metal3_surround
     set name [string map {. p} "matched_mim_under_${width}x${length}"]
     if {$name in [cellname list allcells]} {
         return $name
     }
     set mim [mim_cell $width $length]
-    set geometry [mim_geometry $width $length]
-    lassign [dict get $geometry metal3] mx1 my1 mx2 my2
+    lassign [dict get [mim_geometry $width $length] metal3] mx1 my1 mx2 my2
+    set geometry [under_geometry $width $length]
     lassign [dict get $geometry capm] cx1 cy1 cx2 cy2
-    set surround [expr {$cx1 - $mx1}]
-    set landing [expr {$via2_capm_space + $via2_size + $via2_metal3_surround}]
+    set surround [dict get $geometry surround]
 
     set parent [cellname list self]
     cellname create $name
@@ -431,7 +427,7 @@ proc matched::under_mim_cell {width length} {
     erase via3
     erase m4
     erase m3
-    rect metal3 [list $mx1 [expr {$cy1 - $landing}] [expr {$cx2 + $surround}] $cy1]
+    rect metal3 [list $mx1 [expr {$cy1 - [dict get $geometry landing]}] [expr {$cx2 + $surround}] $cy1]
     if {$parent ne ""} {
         load $parent -silent
     }
@@ -451,9 +447,9 @@ proc matched::under_geometry {width length} {
         landing [expr {$via2_capm_space + $via2_size + $via2_metal3_surround}]]
 }
 
-# Track centres across a unit, from its capm's left edge, for k tracks. The
-# vias must land inside the plate, so the slots span the capm and its
-# surround less the via's own half width and met3 surround.
+# Track slots across a unit. The vias must land inside the plate, so the
+# slots span the capm and its surround less the via's own half width and
+# met3 surround.
 proc matched::under_slots {width surround} {
     variable via2_size
     variable via2_metal3_surround
@@ -465,6 +461,7 @@ proc matched::under_slots {width surround} {
     return [expr {int(floor($span / $pitch + 1e-9)) + 1}]
 }
 
+# Centres of k tracks spread evenly over the slots, from the capm's left edge
 proc matched::under_positions {width slots k} {
     variable under_track_width
     variable under_track_space
@@ -486,14 +483,20 @@ proc matched::column_tracks {rows groups} {
     set nc [llength [lindex $rows 0]]
     set columns {}
     for {set c 0} {$c < $nc} {incr c} {
-        set present [lsort -unique [lmap row $rows {lindex $row $c}]]
-        lappend columns [lmap track $tracks {expr {$track in $present ? $track : [continue]}}]
+        set present [lmap row $rows {lindex $row $c}]
+        set needed {}
+        foreach track $tracks {
+            if {$track in $present} {
+                lappend needed $track
+            }
+        }
+        lappend columns $needed
     }
     return $columns
 }
 
-proc matched::check_under_slots {caller rows groups width} {
-    set geometry [under_geometry $width $width]
+proc matched::check_under_slots {caller rows groups width length} {
+    set geometry [under_geometry $width $length]
     set slots [under_slots $width [dict get $geometry surround]]
     set c 0
     foreach tracks [column_tracks $rows $groups] {
