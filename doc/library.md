@@ -64,16 +64,16 @@ The map decides how evenly the extracted top-plate parasitics fall on the groups
 
 ### Routing under the units
 
-A channel holds one 0.4 um track for every group in every row, so the row pitch grows with the group count, and a ten-group converter array would be more than twice the size of its units. With `-routing under` the bottom plates are reached from below instead:
+A channel holds one 0.4 um track for every group in every row, so the row pitch grows with the group count, and a ten-group array routed in channels takes 2.7 times the area of one routed under its units (table below). With `-routing under` the bottom plates are reached from below instead:
 
 - Magic's MIM generator brings the bottom plate out to a via3 contact 1.66 um to the right of the capm. The under-routed unit drops that contact and grows its met3 plate 0.405 um below the capm, where a via2 lands 0.1 um from the capm (capm.8).
-- Each core column carries one met2 track for every group that has a unit in it. A track runs from its group's bus up to that group's highest unit in the column and lies within the column's bottom plates, so the met3 plates shield it from the top plate. Only the 1.2 um gaps between rows leave it open, and no top-plate metal runs over those gaps.
+- Each core column carries one met2 track for every group that has a unit in it. A track runs from its group's bus up to that group's highest unit in the column and lies within the column's bottom plates, so the met3 plates shield it from the top plate. Only the 1.145 um gaps between the plates of neighbouring rows leave it open, and the top-plate metal crosses those gaps only beside the ring, where no track runs.
 - The track slots are 0.28 um wide at a 0.42 um pitch across the plate, and the tracks of a column are spread evenly over them. A 4.5 um unit holds 11 tracks and a 2 um unit holds 5, and a map that needs more in one column is refused.
 - Below the dummy ring, at the capm.11 distance of 1.34 um from its capm, one met3 bus per group crosses every column and takes that group's tracks. The buses are the group ports. A core dummy's track lands on the ring's bottom row instead.
 - A met4 bar along each core row joins the top plates, and two spines in the gaps beside the ring join the bars. The ring's top plates are joined by a met4 ring over the ring units.
 - The pitch is set by capm.11 alone: capm + 1.55 um across (0.2 um of plate and 1.34 um to the next capm) and capm + 1.75 um along a column (the 0.405 um landing and 1.34 um), for any number of groups.
 
-The channel routing is unchanged by this mode, and every existing cell comes out as before (the .mag files of the sign-off cells were compared with those of the commit before, timestamps left out).
+The channel routing is unchanged by this mode. The cap_array sign-off cell, the only one that calls the generator, came out identical to that of the commit before (its .mag files compared with timestamps left out), and tests/binary_array.test checks that the default routing draws the same cell as `-routing channel`.
 
 Area per unit for a 16 x 32 core of 4.5 um units, from `MAGIC_SCRIPT=doc/array_area.tcl magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc lib/run_magic.tcl` at commit 8c4abb7. The two-group map is a checkerboard and the ten-group map is `binary_map -bits 9`. The cell includes the dummy ring, the straps or buses and the top-plate grid.
 
@@ -84,7 +84,7 @@ Area per unit for a 16 x 32 core of 4.5 um units, from `MAGIC_SCRIPT=doc/array_a
 | 10 | channel | 7.75 x 13.50 | 274.67 x 237.40 | 127.4 |
 | 10 | under | 6.05 x 6.25 | 204.55 x 119.90 | 47.9 |
 
-With ten groups the routing under the units takes 38 % of the channel routing's area. The ten buses add 6.4 um to the height, and nothing else grows with the group count.
+With ten groups the routing under the units takes 38 % of the channel routing's area. Ten buses take 6.4 um more height than two, and nothing else grows with the group count.
 
 ![binary_array](binary_array.png)
 
