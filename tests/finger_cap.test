@@ -5,31 +5,6 @@ namespace import tcltest::*
 set dir [helpers::workdir finger_cap]
 set tech [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
 
-# The layout suite's extraction leaves capacitors out, and these cases need
-# them, so the threshold is put back afterwards for the other files.
-proc finger_netlist {cell dir} {
-    set here [pwd]
-    cd $dir
-    try {
-        load $cell -silent
-        extract all
-        ext2spice lvs
-        ext2spice cthresh 0
-        ext2spice
-    } finally {
-        ext2spice cthresh infinite
-        cd $here
-    }
-    set path [file join $dir $cell.spice]
-    if {![file exists $path]} {
-        error "extraction of $cell wrote no netlist"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Capacitors of a netlist of Magic's own as {node node farads}.
 proc finger_capacitors {netlist} {
     set scale {"" 1 a 1e-18 f 1e-15 p 1e-12}
@@ -131,7 +106,7 @@ foreach {name options} $variants {
 # Signoff's LVS may refuse a cell with no device, so this extraction stands
 # in for it. The substrate appears as Magic's VSUBS, which only the wiring's
 # capacitors reach.
-set netlist [finger_netlist finger_signoff $dir]
+set netlist [helpers::extracted_netlist finger_signoff $dir 1]
 
 test finger_cap-ports {the sign-off instance extracts to the ports A and B, in that order} -body {
     helpers::subckt_ports $netlist finger_signoff
@@ -153,7 +128,7 @@ test finger_cap-coupling {A couples to B within 10 % of the facing length times 
 
 foreach {name low high} {finger_smallest 0.9e-15 1.1e-15 finger_largest 27e-15 33e-15} {
     test $name-value "$name couples A to B by [expr {$low * 1e15}] to [expr {$high * 1e15}] fF" -body {
-        set coupling [handcheck::between [finger_capacitors [finger_netlist $name $dir]] A B]
+        set coupling [handcheck::between [finger_capacitors [helpers::extracted_netlist $name $dir 1]] A B]
         expr {$coupling > $low && $coupling < $high}
     } -result 1
 }
@@ -170,7 +145,7 @@ foreach {layer rule} {metal1 {44 0.25} metal2 {50 0.3}} {
 
     test $name "two $layer wires 0.14 um apart couple by the kit's sidewall rule" -body {
         lassign [handcheck::sidewall_rule $tech $layer] value offset
-        set coupling [handcheck::between [finger_capacitors [finger_netlist $name $dir]] A B]
+        set coupling [handcheck::between [finger_capacitors [helpers::extracted_netlist $name $dir 1]] A B]
         list [list $value $offset] [handcheck::within $coupling [expr {$value * 1e-18 * 20 / (0.14 + $offset)}] 1e-4]
     } -result [list $rule 1]
 }

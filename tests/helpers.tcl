@@ -16,15 +16,23 @@ proc helpers::workdir {name} {
 }
 
 # EXTRACTION
-proc helpers::extracted_netlist {cell dir} {
+# With capacitors 1 the wiring capacitors are written too, which the LVS
+# netlist leaves out.
+proc helpers::extracted_netlist {cell dir {capacitors 0}} {
     set here [pwd]
     cd $dir
     try {
         load $cell -silent
         extract all
         ext2spice lvs
+        if {$capacitors} {
+            ext2spice cthresh 0
+        }
         ext2spice
     } finally {
+        if {$capacitors} {
+            ext2spice cthresh infinite
+        }
         cd $here
     }
     set path [file join $dir $cell.spice]
