@@ -113,6 +113,24 @@ test cap_array-under-tracks-at-limit {five groups in one column of 2 um units ar
         -map {A B C D E} -off_centroid {A B C D E}] groups
 } -result {A B C D E}
 
+# PLATE ARRAY
+test plate_array-mixed-row {a row that holds both groups is refused} -body {
+    matched::plate_array -dir $dir -map {RRRR GGRG GGGG RRRR}
+} -returnCodes error -result {matched::plate_array: -map row 2 mixes groups G and R, and every row must hold one group}
+
+test plate_array-three-groups {a third group is refused} -body {
+    matched::plate_array -dir $dir -map {RRRR GGGG BBBB GGGG RRRR}
+} -returnCodes error -result {matched::plate_array: -map must hold exactly two groups, got 3 (B, G, R)}
+
+test plate_array-core-dummy {a dummy row inside the core is refused} -body {
+    matched::plate_array -dir $dir -map {RRRR GGGG .... GGGG RRRR}
+} -returnCodes error -result {matched::plate_array: -map row 3 holds a dummy '.', and the core takes units of its two groups only}
+
+# The array has no -off_centroid, so the message must not offer it.
+test plate_array-not-centroid {a map whose groups lie on either side of the centre is refused} -body {
+    matched::plate_array -dir $dir -map {RRRR RRRR GGGG GGGG}
+} -returnCodes error -result {matched::plate_array: group G is not common-centroid (its centroid is at row 2.5, column 1.5, the map's centre at 1.5, 1.5)}
+
 # BINARY MAP
 test binary_map-unknown-option {an unknown option is refused} -body {
     matched::binary_map -bits 6 -size 8

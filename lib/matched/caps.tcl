@@ -654,3 +654,230 @@ proc matched::under_array {rows groups width length} {
             [expr {$pitch_x - $surround}] [expr {$length + $surround}]]]]
     return [list $ports [list $pitch_x $pitch_y]]
 }
+
+# TWO CAPACITORS WITH SPLIT TOP PLATES
+namespace eval matched {
+    variable plate_gap 0.84            ;# capm.2a
+    variable plate_metal4_space 0.4    ;# met4.5b, beside a unit's met4 over 3 um wide
+    variable via3_size 0.32
+}
+
+proc matched::plate_array {args} {
+    variable build_dir
+    variable mim_least
+    variable mim_most
+    set caller matched::plate_array
+    set o [options $caller [list -name plate_array -map {} -width 3.0 -length 3.0 -dir $build_dir] $args]
+    set name [cell_name $caller [dict get $o -name]]
+    set width [length $caller -width [dict get $o -width] $mim_least $mim_most]
+    set length [length $caller -length [dict get $o -length] $mim_least $mim_most]
+    lassign [parse_map $caller [dict get $o -map] {} {}] rows groups
+    set row_groups [check_plate_map $caller $rows $groups]
+    # The array has no -off_centroid, so the hint to it is cut from the message.
+    try {
+        check_centroid $caller $rows $groups {}
+    } on error message {
+        error [regsub {; name it in -off_centroid to allow this$} $message ""]
+    }
+
+    set previous [start_cell $caller $name]
+    lassign [plate_layout $row_groups $groups [llength [lindex $rows 0]] $width $length] ports pitch
+    set result [finish_cell $name [dict get $o -dir] $ports $previous]
+    dict set result groups $groups
+    dict set result pitch $pitch
+    return $result
+}
+
+# The group of each map row, top row first.
+proc matched::check_plate_map {caller rows groups} {
+    set row_groups {}
+    set index 0
+    foreach row $rows {
+        incr index
+        if {"." in $row} {
+            error "$caller: -map row $index holds a dummy '.', and the core takes units of its two groups only"
+        }
+        set letters [lsort -unique $row]
+        if {[llength $letters] > 1} {
+            set named "[join [lrange $letters 0 end-1] {, }] and [lindex $letters end]"
+            error "$caller: -map row $index mixes groups $named, and every row must hold one group"
+        }
+        lappend row_groups $letters
+    }
+    if {[llength $groups] != 2} {
+        error "$caller: -map must hold exactly two groups, got [llength $groups] ([join $groups {, }])"
+    }
+    return $row_groups
+}
+
+# Inset of a unit's top-plate met4 from its capm, in um.
+proc matched::plate_inset {width length} {
+    set name [under_mim_cell $width $length]
+    set parent [cellname list self]
+    load $name -silent
+    box values -1000000 -1000000 1000000 1000000
+    select clear
+    select area metal4
+    lassign [select bbox] x1
+    select clear
+    if {$parent ne ""} {
+        load $parent -silent
+    }
+    lassign [dict get [under_geometry $width $length] capm] cx1
+    return [on_grid [expr {[um $x1] - $cx1}]]
+}
+
+proc matched::via3_at {x y} {
+    variable via3_size
+    set h [expr {$via3_size / 2.0}]
+    rect via3 [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+}
+
+proc matched::plate_layout {row_groups groups nc width length} {
+    variable plate_gap
+    variable plate_metal4_space
+    set unit [under_mim_cell $width $length]
+    set geometry [under_geometry $width $length]
+    lassign [dict get $geometry capm] cx1 cy1
+    set margin [expr {max([dict get $geometry surround], [dict get $geometry landing])}]
+    set inset [plate_inset $width $length]
+    set space $plate_metal4_space
+    set gap $plate_gap
+
+    # UNIT FRAME
+    # Every box below is taken from the capm corner of the bottom left ring
+    # unit. A channel beside the core on each side holds one group's spine
+    # and a shield rail between the spine and the core.
+    set nr [llength $row_groups]
+    set last_r [expr {$nr + 1}]
+    set last_c [expr {$nc + 1}]
+    set pitch_x [expr {$width + $gap}]
+    set pitch_y [expr {$length + $gap}]
+    set shield [expr {$gap + 2 * $inset - 2 * $space}]
+    set bar [expr {$length - 2 * $inset}]
+    set channel [expr {$gap + $space + $bar}]
+    set xs [list 0.0]
+    for {set c 1} {$c <= $nc} {incr c} {
+        lappend xs [expr {$width + $channel + ($c - 1) * $pitch_x}]
+    }
+    lappend xs [expr {[lindex $xs $nc] + $width + $channel}]
+    set ys {}
+    for {set r 0} {$r <= $last_r} {incr r} {
+        lappend ys [expr {$r * $pitch_y}]
+    }
+    set core_x1 [expr {[lindex $xs 1] + $inset}]
+    set core_x2 [expr {[lindex $xs $nc] + $width - $inset}]
+    set rail_x [list [expr {$core_x1 - $space - $shield}] [expr {$core_x1 - $space}] \
+        [expr {$core_x2 + $space}] [expr {$core_x2 + $space + $shield}]]
+    set spine_x [list [expr {[lindex $rail_x 0] - $space - $bar}] [expr {[lindex $rail_x 0] - $space}] \
+        [expr {[lindex $rail_x 3] + $space}] [expr {[lindex $rail_x 3] + $space + $bar}]]
+
+    # UNITS
+    # The unit of the under routing has no bottom-plate contact, and its via
+    # landing lies within the sheet.
+    foreach x $xs {
+        foreach y $ys {
+            place_cell $unit [expr {$x - $cx1}] [expr {$y - $cy1}]
+        }
+    }
+
+    # BOTTOM-PLATE SHEET
+    # The plates and the gaps between them are one met3 sheet, which
+    # surrounds every capm and so meets capm.11.
+    set sheet [list [expr {-$margin}] [expr {-$margin}] \
+        [expr {[lindex $xs $last_c] + $width + $margin}] [expr {[lindex $ys $last_r] + $length + $margin}]]
+    rect metal3 $sheet
+
+    # TOP-PLATE BARS AND SPINES
+    # The first group's bars run to a spine in the left channel and the
+    # second group's to one in the right channel, so the nets never cross.
+    # Each spine spans the whole core and passes the other group's rows
+    # behind a shield rail.
+    # A bar is as tall as a unit's met4 and a spine as wide, because the
+    # kit's KLayout deck sky130A.lydrc flags every narrow met4 shape joined
+    # to wide met4 (m4.5ab).
+    set cuts [dict create 0 {} 1 {}]
+    set bar_y {}
+    for {set r 1} {$r <= $nr} {incr r} {
+        set side [lsearch $groups [lindex $row_groups [expr {$nr - $r}]]]
+        set y1 [expr {[lindex $ys $r] + $inset}]
+        set y2 [expr {$y1 + $bar}]
+        if {$side == 0} {
+            rect metal4 [list [lindex $spine_x 0] $y1 $core_x2 $y2]
+        } else {
+            rect metal4 [list $core_x1 $y1 [lindex $spine_x 3] $y2]
+        }
+        dict lappend cuts $side [list [expr {$y1 - $space}] [expr {$y2 + $space}]]
+        lappend bar_y $y1 $y2
+    }
+    set spines [list [list [lindex $spine_x 0] [lindex $bar_y 0] [lindex $spine_x 1] [lindex $bar_y end]] \
+        [list [lindex $spine_x 2] [lindex $bar_y 0] [lindex $spine_x 3] [lindex $bar_y end]]]
+    foreach spine $spines {
+        rect metal4 $spine
+    }
+
+    # SHIELDS
+    # A rung in every gap between rows, the ring's included, so that each
+    # core row sees the same shield above and below. The two rails join the
+    # rungs and are cut where a bar passes to its spine.
+    set rung_y {}
+    for {set r 0} {$r <= $nr} {incr r} {
+        set y1 [expr {[lindex $ys $r] + $length + $space - $inset}]
+        set y2 [expr {$y1 + $shield}]
+        rect metal4 [list [lindex $rail_x 0] $y1 [lindex $rail_x 3] $y2]
+        lappend rung_y [expr {($y1 + $y2) / 2.0}]
+    }
+    foreach side {0 1} {
+        set x1 [lindex $rail_x [expr {2 * $side}]]
+        set x2 [lindex $rail_x [expr {2 * $side + 1}]]
+        set y [expr {[lindex $rung_y 0] - $shield / 2.0}]
+        foreach cut [dict get $cuts $side] {
+            rect metal4 [list $x1 $y $x2 [lindex $cut 0]]
+            set y [lindex $cut 1]
+        }
+        rect metal4 [list $x1 $y $x2 [expr {[lindex $rung_y end] + $shield / 2.0}]]
+    }
+
+    # DUMMY TOP PLATES
+    # Bars over the ring's rows and columns join its top plates and are tied
+    # to the sheet in the gaps between its units. All four are as wide as
+    # the narrower side of a unit's met4, so that where they meet they are
+    # either all wide metal or all narrow.
+    set ring_x2 [expr {[lindex $xs $last_c] + $width - $inset}]
+    set ring_y2 [expr {[lindex $ys $last_r] + $length - $inset}]
+    set ring_bar [expr {min($width, $length) - 2 * $inset}]
+    foreach r [list 0 $last_r] {
+        set y1 [on_grid [expr {[lindex $ys $r] + ($length - $ring_bar) / 2.0}]]
+        rect metal4 [list $inset $y1 $ring_x2 [expr {$y1 + $ring_bar}]]
+    }
+    foreach c [list 0 $last_c] {
+        set x1 [on_grid [expr {[lindex $xs $c] + ($width - $ring_bar) / 2.0}]]
+        rect metal4 [list $x1 $inset [expr {$x1 + $ring_bar}] $ring_y2]
+    }
+
+    # STITCHES
+    # The via3 cuts in the gaps between units keep 0.32 um from every capm,
+    # against the 0.14 um of capm.5.
+    foreach y $rung_y {
+        for {set c 1} {$c < $nc} {incr c} {
+            via3_at [expr {[lindex $xs $c] + $width + $gap / 2.0}] $y
+        }
+        via3_at [expr {([lindex $rail_x 0] + [lindex $rail_x 1]) / 2.0}] $y
+        via3_at [expr {([lindex $rail_x 2] + [lindex $rail_x 3]) / 2.0}] $y
+    }
+    foreach r [list 0 $last_r] {
+        for {set c 0} {$c < $last_c} {incr c} {
+            via3_at [expr {([lindex $xs $c] + $width + [lindex $xs $c+1]) / 2.0}] [expr {[lindex $ys $r] + $length / 2.0}]
+        }
+    }
+    foreach c [list 0 $last_c] {
+        for {set r 0} {$r < $last_r} {incr r} {
+            via3_at [expr {[lindex $xs $c] + $width / 2.0}] [expr {[lindex $ys $r] + $length + $gap / 2.0}]
+        }
+    }
+
+    set ports [list [lindex $groups 0] [list metal4 [lindex $spines 0]] \
+        [lindex $groups 1] [list metal4 [lindex $spines 1]] \
+        BOTTOM [list metal3 [list [lindex $sheet 0] [lindex $sheet 1] [lindex $sheet 2] 0.0]]]
+    return [list $ports [list $pitch_x $pitch_y]]
+}

@@ -130,6 +130,52 @@ The returned dict adds `facing_length`, the length over which A and B fingers fa
 
 ![finger_cap](finger_cap.png)
 
+## matched::plate_array
+
+Two MIM capacitors that share one bottom-plate net and keep their top plates apart, for the CNY block of the SAR ADC. Every bottom plate, of the core and of the dummy ring, lies in one met3 sheet (BOTTOM), and the top plates of the two groups are the sensitive nets. The map is written as for cap_array, but every row holds units of one group, the core holds exactly two groups and no dummy, and both groups must be common-centroid. A map that breaks any of these is refused with a message that names the row or the groups.
+
+    matched::plate_array -name cny -width 4.5 -length 4.5 -map [list \
+        [string repeat R 25] [string repeat G 25] [string repeat G 25] [string repeat R 25]]
+
+| option | default | meaning |
+|---|---|---|
+| -name | plate_array | cell name |
+| -map | (none) | rows of group letters, one letter per row |
+| -width, -length | 3.0 | unit capm size, 2.0 to 30.0 um |
+| -dir | build/mag | output folder |
+
+| port | layer | net |
+|---|---|---|
+| first group in letter order | met4 | top plates of that group, on the left spine |
+| second group | met4 | top plates of that group, on the right spine |
+| BOTTOM | met3 | every bottom plate and the top plates of the dummy ring |
+
+The returned dict adds the group order and the unit pitch. The generator draws the following:
+
+- The units are the under-routed unit of cap_array, Magic's MIM without its bottom-plate contact. Their plates and the gaps between them are painted as one met3 sheet that reaches 0.405 um past the ring's capm. capm.11 (1.34 um from capm to unrelated met3) allows met3 that surrounds the capm, which the sheet does. Magic flags a separate met3 shape 1.1 um from a ring capm, and the sheet passes.
+- The gap between capms is 0.84 um (capm.2a) both ways, and the pitch is capm + 0.84 um, 5.34 um for the 4.5 um unit. In every gap between rows lies a met4 shield rung of 0.43 um, 0.4 um from the units' met4 on each side, with via3 cuts to the sheet 0.32 um from every capm (capm.5 asks for 0.14 um). The gaps to the ring and between two rows of one group have their rung too, so every core row has the same shield above and below.
+- A met4 bar over each core row joins its top plates. The bars of the first group run left into a channel beside the core and those of the second group run right, each to a spine that spans the whole core. Each channel is 5.35 um from capm to capm and holds, from the core outwards, a shield rail that joins the rungs, the spine and 0.4 um of space to the ring.
+- Because one group's rows always lie between the other's, each spine passes rows of the other group. It passes them on met4 behind the rail, which is cut only where a bar of the spine's own group goes through. No metal of one top net crosses or faces metal of the other, and apart from which rows reach each spine the two nets are drawn as mirror images about the vertical centre line.
+- The bars are as tall as a unit's met4 and the spines as wide. A 1 um bar joined to the wide met4 of a 4.5 um unit passes Magic and sky130A_mr.drc, but sky130A.lydrc flags every narrow met4 shape joined to wide met4 (m4.5ab). binary_array shows 200 such flags in that deck.
+- The ring's top plates are joined by met4 bars over its rows and columns, with a via3 to the sheet in every gap between ring units.
+
+Magic couples an edge by sidewall capacitance only to the nearest facing edge of its layer, and each top net's met4 faces only its own metal or BOTTOM. The extraction therefore holds no capacitor between the two top nets. A field solver would find a small residue through the shields, which we have not estimated.
+
+We drew the CNY block's two capacitors of 50 units of 4.5 um in two shapes and measured them as below. Each net also couples 0.02 fF (a) or 0.17 fF (b) to the substrate.
+
+| shape | core | cell (um) | area (um2) | G to R (fF) | G to BOTTOM (fF) | R to BOTTOM (fF) |
+|---|---|---|---|---|---|---|
+| (a) | 4 rows of 25, R G G R | 153.17 x 32.01 | 4903 | none | 170.73 | 170.81 |
+| (b) | 20 rows of 5, R G G R five times | 46.37 x 117.45 | 5446 | none | 220.56 | 220.64 |
+
+In both shapes the two nets' wiring differs by 0.08 fF. That is 0.05 % of the wiring and 34 ppm of either capacitor with its 2.16 pF of MIM (43.25 fF per unit at tt, as in the binary_array datasheet). Both shapes are clean in Magic's full DRC, in sky130A.lydrc and in sky130A_mr.drc with its FEOL, BEOL and off-grid groups. Note that sky130A.lydrc keeps its capm rules in its FEOL group, which it switches off. sky130A_mr.drc is therefore the KLayout check of capm.2b, capm.3, capm.5 and capm.11.
+
+We recommend shape (a). It takes 10 % less area and its wiring is 23 % lower, because each net of (b) has a spine of 106 um against 20 um in (a) and ten bars that cross a channel against two. Shape (b) suits a tall floorplan at that cost.
+
+These figures come from Magic on the working tree of commit 8783699, with the library of this section added. The maps were drawn by `matched::plate_array -width 4.5 -length 4.5`, extracted with `helpers::extracted_netlist NAME DIR 1` (wiring capacitors down to cthresh 0), checked with `helpers::drc_count` and written with `gds write`. The GDS was checked with `klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc -rd input=NAME.gds -rd report=NAME.xml`, and with sky130A_mr.drc and `-rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1` as signoff runs it.
+
+tests/plate_array.test draws shape (a) once. It must be clean in Magic's full DRC and extract to 50 units on each top net over BOTTOM, 62 dummies with both plates on BOTTOM and the ports G, R and BOTTOM. The two top nets must couple by less than 0.1 fF, and their wiring to BOTTOM must agree within 3 %. tests/arguments.test refuses a row that mixes groups, a third group, a dummy row in the core and a map that is not common-centroid, whose message must not offer -off_centroid.
+
 ## matched::guard_ring
 
 A closed tap ring around a given box, strapped in met1 over its whole width. The p type is a p+ substrate ring; the n type is an n+ ring in an nwell that overlaps the tap by 0.18 um on both sides. Contacts (licon and mcon) run in a continuous strip along the middle of the ring. The ring's inner edge lies on the box, so that a caller can place devices up to the box.
