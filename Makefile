@@ -1,4 +1,4 @@
-CELLS := unit_cap cap_array binary_array finger_cap guard_ring nwell_guard_ring nmos_pair pmos_pair current_mirror transmission_gate comparator
+CELLS := unit_cap cap_array binary_array finger_cap guard_ring nwell_guard_ring nmos_pair pmos_pair current_mirror transmission_gate comparator cny
 CONFIGS := primitives sar_adc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -46,7 +46,7 @@ model-tests:
 bench-tests: all
 	@mkdir -p build/test
 	@signoff extract signoff/primitives.toml cap_array binary_array finger_cap transmission_gate > build/test/extract.log 2>&1 || { cat build/test/extract.log; exit 1; }
-	@signoff extract signoff/sar_adc.toml comparator >> build/test/extract.log 2>&1 || { cat build/test/extract.log; exit 1; }
+	@signoff extract signoff/sar_adc.toml comparator cny >> build/test/extract.log 2>&1 || { cat build/test/extract.log; exit 1; }
 	@rm -f build/test/bench.result; TEST_SUITE=bench tclsh tests/all.tcl > build/test/bench.log 2>&1; \
 	status=$$?; \
 	if [ -f build/test/bench.result ]; then cat build/test/bench.result; else tail -20 build/test/bench.log; fi; \

@@ -1,0 +1,62 @@
+source [file join [file dirname [info script]] helpers.tcl]
+namespace import tcltest::*
+
+# CNY as make draws it, flattened as sign-off does and extracted with its
+# wiring capacitors in a scratch folder.
+set dir [helpers::workdir cny]
+set mag [file normalize [file join [file dirname [info script]] .. build mag]]
+
+proc flat_cny {dir mag} {
+    set here [pwd]
+    cd $dir
+    try {
+        addpath $mag
+        load cny -silent
+        flatten cny_flat
+        load cny_flat -silent
+        save cny_flat
+    } finally {
+        cd $here
+    }
+}
+
+# Capacitance between two nodes of Magic's netlist, in fF.
+proc coupling {netlist first second} {
+    set scale {"" 1e15 a 1e-3 f 1 p 1e3}
+    set total 0.0
+    foreach line [split $netlist \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([afp]?)(\s|$)} $line -> a b value unit]} continue
+        if {[lsort [list $a $b]] eq [lsort [list $first $second]]} {
+            set total [expr {$total + $value * [dict get $scale $unit]}]
+        }
+    }
+    return $total
+}
+
+flat_cny $dir $mag
+set netlist [helpers::extracted_netlist cny_flat $dir 1]
+
+test cny-drc {CNY is clean in Magic's full DRC} -body {
+    set here [pwd]
+    cd $dir
+    try {
+        helpers::drc_count cny
+    } finally {
+        cd $here
+    }
+} -result 0
+
+test cny-ports {the extracted CNY's ports in the schematic's order} -body {
+    helpers::subckt_ports $netlist cny_flat
+} -result {VR VG VM R_B G_EN SY_EN A_EN VREF VDDA VSS}
+
+test cny-units {50 units on each node over VSS, and the ring's dummies shorted to VSS} -body {
+    helpers::mim_counts $netlist
+} -result {{VG VSS} 50 {VR VSS} 50 {VSS VSS} 62}
+
+test cny-coupling {VR and VG couple by less than 0.3 fF} -body {
+    set c [coupling $netlist VR VG]
+    expr {$c > 0.0 && $c < 0.3}
+} -result 1
+
+cleanupTests
