@@ -131,15 +131,84 @@ proc handcheck::within {measured expected relative {absolute 0.0}} {
     return [expr {abs($measured - $expected) <= $absolute + $relative * abs($expected)}]
 }
 
+# CNY
+# One LSB is V(VREF) over 1024.
+proc handcheck::cny_lsb {vref} {
+    return [expr {$vref / 1024.0}]
+}
+
+# The largest level error worked from the printed levels (mV) and gain_y.
+proc handcheck::halving_by_hand {levels gain vref} {
+    if {[llength $levels] != 10} {
+        error "[llength $levels] levels printed, expected 10"
+    }
+    set worst 0.0
+    set i 0
+    foreach level $levels {
+        incr i
+        set error [expr {abs($level * 1e-3 - $gain * $vref / 2.0 ** $i) / [cny_lsb $vref]}]
+        set worst [expr {max($worst, $error)}]
+    }
+    return $worst
+}
+
+# R's step on VR, from the charge that its drain takes as it opens and the
+# drawn capacitance from R_B to VR, which the same swing drives.
+proc handcheck::r_step {charge wiring swing capacitance vref} {
+    return [expr {($charge + $wiring * $swing) / $capacitance / [cny_lsb $vref]}]
+}
+
+# A capacitance from VR to VG takes VR down by V1 C_m / C while G empties VG
+# after the first level, and half of that is lost at the second sharing.
+proc handcheck::coupling_step {coupling capacitance vref} {
+    return [expr {$vref / 2.0 * $coupling / (2.0 * $capacitance) / [cny_lsb $vref]}]
+}
+
+# From the file of tests/cases/cny_charge.sp: the level at which VG and VM
+# with A closed hold the charge that VG held at VG1 with A open, over VG1,
+# and the capacitance of VR.
+proc handcheck::gain_by_charge {path vg1} {
+    set channel [open $path]
+    set header [gets $channel]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    if {$header ne "time v(vg_open) q_open q_vr v(vg_closed) q_closed" && [join $header] ne "time v(vg_open) q_open q_vr v(vg_closed) q_closed"} {
+        error "$path: unexpected columns '$header'"
+    }
+    if {[llength $rows] < 2} {
+        error "$path: fewer than two time points"
+    }
+    foreach row $rows {
+        if {[llength $row] != 6 || ![string is double -strict [lindex $row 5]]} {
+            error "$path: garbled row '$row'"
+        }
+    }
+    lassign [lindex $rows end] - level held charge_vr
+    if {abs($level - $vg1) > 1e-6} {
+        error "$path: VG ends at $level V, not at VG1 = $vg1 V"
+    }
+    set previous ""
+    foreach row $rows {
+        lassign $row - - - - v q
+        if {$previous ne "" && [lindex $previous 1] < $held && $q >= $held} {
+            lassign $previous v0 q0
+            set shared [expr {$v0 + ($held - $q0) * ($v - $v0) / ($q - $q0)}]
+            return [list [expr {$shared / $vg1}] [expr {$charge_vr / $vg1}]]
+        }
+        set previous [list $v $q]
+    }
+    error "$path: the closed copy never takes [format %.4g $held] C"
+}
+
 # RUNS
-# Runs a bench deck on one netlist at the kit's typical corner, 27 C and the
-# given supply. The run's deck is the bench's title, the models, the netlist
-# and the supply parameter, then the rest of the bench, with any parameter
-# of params set again after it.
-proc handcheck::run_deck {deck netlist dir {vdd 1.8} {params {}}} {
+# Runs a bench deck on a list of netlists at the kit's typical corner, 27 C
+# and the given supply. The run's deck is the bench's title, the models, the
+# netlists and the supply parameter, then the rest of the bench, with any
+# parameter of params set again after it.
+proc handcheck::run_deck {deck netlists dir {vdd 1.8} {params {}}} {
     set pdk_root $::env(PDK_ROOT)
     set combined [file join $pdk_root sky130A libs.tech combined]
-    foreach path [list $deck $netlist [file join $combined sky130.lib.spice] [file join $combined spinit]] {
+    foreach path [list $deck {*}$netlists [file join $combined sky130.lib.spice] [file join $combined spinit]] {
         if {![file readable $path]} {
             error "cannot read $path"
         }
@@ -151,7 +220,9 @@ proc handcheck::run_deck {deck netlist dir {vdd 1.8} {params {}}} {
     set channel [open [file join $dir run.sp] w]
     puts $channel [lindex $lines 0]
     puts $channel ".lib [file join $combined sky130.lib.spice] tt"
-    puts $channel ".include [file normalize $netlist]"
+    foreach netlist $netlists {
+        puts $channel ".include [file normalize $netlist]"
+    }
     puts $channel ".temp 27"
     puts $channel ".param vdd=$vdd"
     set body [join [lrange $lines 1 end] \n]

@@ -264,7 +264,7 @@ test coupling-suffix "values with scale suffixes read in farads" -body {
 } -result {0.3010 {2e-16 2e-16 1.5e-12 2e-09 3e-06 0.004 5e-15 5e-16 1}}
 
 test coupling-none "a cny with capacitors but none between VR and VG reads 0" -body {
-    cny::coupling [write_netlist none {{Cw8 VR VSS 3.2e-15}}]
+    cny::coupling [write_netlist no_coupling {{Cw8 VR VSS 3.2e-15}}]
 } -result 0.0
 
 # FAILURES
