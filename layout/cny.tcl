@@ -4,24 +4,32 @@ package require matched
 namespace eval cny {
     variable dir build/mag
     variable length 0.15
+    # CF is the finger length of the capacitor that stands in for MGD's
+    # channel on VR. Two fingers of 4.5 um face over 4.36 um, about 1.0 fF
+    # at 0.23 fF/um.
     variable widths {
         MR 0.42 MRD 0.42 MRT 0.42
-        MSY 4 MSYR 2 MSYG 2
+        MSY 3 MSYR 1.5 MSYG 1.5
         MG 2 MGD 1 MGT 1 MGDT 1
-        MA 8 MADG 6.8 MADM 1.2 MAT 4 MADT 6.8
-        MPR 5 MPG 5
+        MA 8 MADM 8 MAT 4
+        MSM 0.42 MOV 1.5
+        MPR 5.5 MPG 5.5 MPM 5
         INVN 0.5 INVP 1
+        CF 4.5
     }
-    variable compensation 8             ;# MPR and MPG devices on each node
+    variable counts {MPR 2 MPG 2 MPM 10}
     variable unit 4.5
     variable columns 25
-    # S_Y keeps its diffusion contacts over this length at the top of its
-    # channel only, because contacts over the whole 4 um couple VR and VG by
-    # 0.66 fF. The rest of its diffusion adds series resistance, which the
-    # extracted netlist does not show.
-    variable switch_contact 0.25
-    # With S_Y's contacts cut back, its neighbours' columns see each other
-    # across it, so a VSS wall stands in a gap on either side.
+    variable finger_width 0.14
+    variable finger_space 0.14
+    variable finger_clearance 1.0       ;# CF's field to other metal
+    variable switch_contact 0.5         ;# share of S_Y's width under each contact column
+    # The gap in the middle of the reset row keeps the tall columns of MPG
+    # and MPR more than 8 um apart, where Magic stops coupling them.
+    variable reset_gap 3.6
+    variable inverter_gap 2.0
+    # S_Y's neighbours' columns see each other across it, so a VSS wall stands
+    # in a gap on either side.
     variable wall_gap 0.8
     variable wall_width 0.3
     # Magic couples shapes up to 8 um apart, so the buses keep that far from
@@ -33,6 +41,7 @@ namespace eval cny {
     variable bus_width 1.6
     variable spine_width 3.1
     variable metal3_width 0.4
+    variable vm_space 1.5               ;# VM's line to its neighbours
     variable via4_size 1.18
     variable stub 0.8
 }
@@ -40,6 +49,11 @@ namespace eval cny {
 proc cny::width {device} {
     variable widths
     return [dict get $widths $device]
+}
+
+proc cny::count {device} {
+    variable counts
+    return [dict get $counts $device]
 }
 
 # ASSEMBLY
@@ -113,6 +127,13 @@ proc cny::stack {x y} {
     matched::rect via4 [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
 }
 
+# Metal3 down to metal1 at one point.
+proc cny::drop {x y} {
+    matched::via2_landing_at $x $y
+    matched::rect metal2 [list [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
+    matched::via1_at $x $y
+}
+
 # A via2 onto a metal2 strap at x, with the strap run on to cover it.
 proc cny::tap {x rect} {
     lassign $rect x1 y1 x2 y2
@@ -132,29 +153,64 @@ proc cny::stub {x y} {
 }
 
 # SWITCH CONTACTS
-# S_Y's two contact columns are cut back to the top of its channel, in the
-# row's own cell. The cut ends keep li and metal1 past the last contact.
-proc cny::trim_switch {row} {
+# S_Y's VR column keeps its contacts over the top of the channel and its VG
+# column over the bottom, so that the two columns never face each other.
+# With half the width each, the n+ strip left without contacts on either
+# side feeds its half of the channel from one end, which adds about 100 Ohm
+# in series (120 Ohm/sq, 0.29 um wide and 1.5 um long). VG leaves the top of
+# its column in metal2 over the VSS wall, and its track stops at the wall.
+proc cny::stagger_switch {row wall_x} {
     variable dir
-    variable switch_contact
     variable length
-    set finger [matched::finger_geometry [matched::mos_kind cny n regular] [width MSY] $length bottom]
+    variable switch_contact
+    set w [width MSY]
+    set finger [matched::finger_geometry [matched::mos_kind cny n regular] $w $length bottom]
     set pitch [dict get $finger pitch]
     lassign [matched::mid [lindex [dict get $row straps SY_EN] 0]] x
-    set cut [expr {[width MSY] - $switch_contact}]
+    set reach [matched::on_grid [expr {$w * $switch_contact}]]
+    set track [dict get $row levels above,VG]
+    set enclosure 0.08                  ;# li.5
     set contact [expr {$matched::contact_width / 2.0}]
     set column [expr {$matched::column_width / 2.0}]
+    set vr [expr {$x + $pitch / 2.0}]
+    set vg [expr {$x - $pitch / 2.0}]
+    set wall [expr {$x - $wall_x}]
+    set h [expr {$matched::via1_size / 2.0}]
+    set v [expr {$matched::via1_landing / 2.0}]
 
     load [dict get $row cell] -silent
-    foreach cx [list [expr {$x - $pitch / 2.0}] [expr {$x + $pitch / 2.0}]] {
-        matched::box_um [list [expr {$cx - $column - 0.005}] -0.05 [expr {$cx + $column + 0.005}] $cut]
-        foreach layer {ndiffc viali locali metal1} {
-            erase $layer
-        }
-        matched::rect ndiff [list [expr {$cx - $contact}] 0.0 [expr {$cx + $contact}] $cut]
-        matched::rect locali [list [expr {$cx - $contact}] [expr {$cut - 0.08}] [expr {$cx + $contact}] $cut]
-        matched::rect metal1 [list [expr {$cx - $column}] [expr {$cut - 0.06}] [expr {$cx + $column}] $cut]
+
+    # VR column
+    set start [expr {$w - $reach}]
+    matched::box_um [list [expr {$vr - $column - 0.005}] -0.1 [expr {$vr + $column + 0.005}] [expr {$start + $enclosure}]]
+    foreach layer {ndiffc viali locali metal1} {
+        erase $layer
     }
+    matched::rect ndiff [list [expr {$vr - $contact}] 0.0 [expr {$vr + $contact}] [expr {$start + $enclosure}]]
+    matched::rect locali [list [expr {$vr - $contact}] $start [expr {$vr + $contact}] [expr {$start + $enclosure}]]
+    matched::rect metal1 [list [expr {$vr - $column}] $start [expr {$vr + $column}] [expr {$start + $enclosure}]]
+
+    # VG column
+    matched::box_um [list [expr {$vg - $column - 0.005}] [expr {$reach - $enclosure}] [expr {$vg + $column + 0.005}] [expr {$w + 0.1}]]
+    foreach layer {ndiffc viali locali metal1} {
+        erase $layer
+    }
+    matched::box_um [list [expr {$vg - 0.2}] $w [expr {$vg + 0.2}] [expr {$track + 0.2}]]
+    foreach layer {locali metal1 via1} {
+        erase $layer
+    }
+    matched::box_um [list [expr {$wall + $h}] [expr {$track - 0.2}] [expr {$vg + 0.2}] [expr {$track + 0.2}]]
+    erase metal2
+    matched::rect ndiff [list [expr {$vg - $contact}] [expr {$reach - $enclosure}] [expr {$vg + $contact}] $w]
+    matched::rect locali [list [expr {$vg - $contact}] [expr {$reach - $enclosure}] [expr {$vg + $contact}] $reach]
+    matched::rect metal1 [list [expr {$vg - $column}] [expr {$reach - $enclosure}] [expr {$vg + $column}] $reach]
+
+    # VG riser
+    set y [expr {$reach - $v}]
+    matched::via1_at $vg $y
+    matched::rect metal2 [list [expr {$wall - $h}] [expr {$y - $v}] [expr {$vg + $h}] [expr {$y + $v}]]
+    matched::rect metal2 [list [expr {$wall - $h}] [expr {$y - $v}] [expr {$wall + $h}] $track]
+
     set here [pwd]
     cd $dir
     try {
@@ -165,10 +221,94 @@ proc cny::trim_switch {row} {
     return $x
 }
 
-proc cny::build {} {
+# ROWS
+proc cny::rows {} {
     variable dir
     variable length
-    variable compensation
+    variable wall_gap
+    variable reset_gap
+    variable inverter_gap
+    set L $length
+
+    # A gap of one device keeps a row's middle on the axis where one side
+    # holds a device fewer.
+    set finger [matched::finger_geometry [matched::mos_kind cny n regular] 1 $L bottom]
+    set half [expr {[dict get $finger pitch] / 2.0 + 0.145}]   ;# as device_row spaces devices
+    set slot [expr {2 * $half + $matched::row_diffusion_space}]
+    set wall_x [expr {$half + ($matched::row_diffusion_space + $wall_gap) / 2.0}]
+
+    set devices {}
+    for {set k 0} {$k < [count MPG]} {incr k} {
+        lappend devices [list [width MPG] $L VDDA VG VG]
+    }
+    lappend devices [list gap $slot] [list [width MRT] $L VDDA VG VG] [list gap $reset_gap] \
+        [list [width MR] $L R_B VREF VR] [list [width MRD] $L VDDA VR VREF]
+    for {set k 0} {$k < [count MPR]} {incr k} {
+        lappend devices [list [width MPR] $L VDDA VR VR]
+    }
+    set reset [matched::device_row -name cny_reset -type p -rail VREF -join 0 -dir $dir -devices $devices \
+        -above {{VG VR} VREF} -below {VDDA {R_B narrow}}]
+
+    set transfer [matched::device_row -name cny_transfer -type n -rail VSS -join 0 -dir $dir -devices [list \
+        [list [width MA] $L A_EN VG VM] \
+        [list [width MADM] $L AB VM VM] \
+        [list gap [expr {$wall_gap + $slot}]] \
+        [list [width MAT] $L VSS VR VR]] \
+        -above {{VG VR} {VM narrow}} -below {{AB narrow} {A_EN narrow} VSS}]
+
+    set switch [matched::device_row -name cny_switch -type n -rail VSS -join 0 -dir $dir -devices [list \
+        [list [width MG] $L G_EN VSS VG] \
+        [list [width MGD] $L GB VG VG] \
+        [list [width MSYG] $L SYB VG VG] \
+        [list gap $wall_gap] \
+        [list [width MSY] $L SY_EN VG VR] \
+        [list gap $wall_gap] \
+        [list [width MSYR] $L SYB VR VR] \
+        [list [width MGDT] $L VSS VR VR] \
+        [list [width MGT] $L VSS VR VR]] \
+        -above {{VG narrow} {VR narrow} VSS} -below {{SY_EN narrow} SYB {GB narrow} {G_EN narrow} VSS}]
+    set axis [stagger_switch $switch $wall_x]
+    lassign [dict get $switch inner] x1 - x2 -
+    if {abs($axis - ($x1 + $x2) / 2.0) > 0.001} {
+        error "cny: S_Y at x = $axis is off the middle of its row"
+    }
+
+    # MOV and MSM stand at the VM end of the inverter rows, apart from the
+    # inverters, so that A's controls pass down between them. Only the
+    # supplies, G_EN and MOV's gate run over both.
+    set inverter_p [matched::device_row -name cny_inverter_p -type p -rail VDDA -join 0 -dir $dir -devices [list \
+        [list [width MOV] $L GB VM VM] \
+        [list gap $inverter_gap] \
+        [list [width INVP] $L A_EN VDDA AB] \
+        [list [width INVP] $L G_EN VDDA GB] \
+        [list [width INVP] $L SY_EN VDDA SYB]] \
+        -above {{VM narrow} VDDA {AB narrow} {GB narrow} {SYB narrow}} \
+        -below {{A_EN narrow} {G_EN narrow} {SY_EN narrow} GB}]
+    set inverter_n [matched::device_row -name cny_inverter_n -type n -rail VSS -join 0 -dir $dir -devices [list \
+        [list [width MSM] $L G_EN VM VSS] \
+        [list gap $inverter_gap] \
+        [list [width INVN] $L A_EN VSS AB] \
+        [list [width INVN] $L G_EN VSS GB] \
+        [list [width INVN] $L SY_EN VSS SYB]] \
+        -above {{VM narrow} VSS {AB narrow} {GB narrow} {SYB narrow}} \
+        -below {{A_EN narrow} G_EN {SY_EN narrow}}]
+
+    set devices {}
+    for {set k 0} {$k < [count MPM]} {incr k} {
+        lappend devices [list [width MPM] $L VDDA VM VM]
+    }
+    set linear [matched::device_row -name cny_linear -type p -rail VREF -join 0 -dir $dir -devices $devices \
+        -above VM -below VDDA]
+
+    # The middle of the gap between MOV or MSM and the inverters, from the
+    # first device's axis, which device_row puts at x = 0.
+    set inverter_split [expr {$half + ($matched::row_diffusion_space + $inverter_gap) / 2.0}]
+    return [dict create reset $reset transfer $transfer switch $switch inverter_p $inverter_p \
+        inverter_n $inverter_n linear $linear wall_x $wall_x inverter_split $inverter_split]
+}
+
+proc cny::build {} {
+    variable dir
     variable unit
     variable columns
     variable halo
@@ -178,75 +318,27 @@ proc cny::build {} {
     variable bus_width
     variable spine_width
     variable via4_size
-    variable wall_gap
     variable wall_width
-
-    # A gap of one device keeps a row's middle on the axis where one side
-    # holds a device fewer.
-    set finger [matched::finger_geometry [matched::mos_kind cny n regular] 1 $length bottom]
-    set half [expr {[dict get $finger pitch] / 2.0 + 0.145}]   ;# as device_row spaces devices
-    set slot [expr {2 * $half + $matched::row_diffusion_space}]
-    set L $length
+    variable finger_width
+    variable finger_space
+    variable finger_clearance
+    variable vm_space
 
     # SUBCELLS
     set array [matched::plate_array -name cny_array -width $unit -length $unit -dir $dir -map [list \
         [string repeat R $columns] [string repeat G $columns] [string repeat G $columns] [string repeat R $columns]]]
-
-    set devices {}
-    for {set k 0} {$k < $compensation} {incr k} {
-        lappend devices [list [width MPG] $L VDDA VG VG]
-    }
-    lappend devices [list gap $slot] [list [width MRT] $L VDDA VG VG] [list gap 1.0] \
-        [list [width MR] $L R_B VREF VR] [list [width MRD] $L VDDA VR VREF]
-    for {set k 0} {$k < $compensation} {incr k} {
-        lappend devices [list [width MPR] $L VDDA VR VR]
-    }
-    set reset [matched::device_row -name cny_reset -type p -rail VREF -join 0 -dir $dir -devices $devices \
-        -above {{VG VR} VREF} -below {VDDA {R_B narrow}}]
-
-    # A and its dummies are the tall devices, so S_Y has a row of its own
-    # and its two columns rise to their tracks side by side only briefly.
-    set transfer [matched::device_row -name cny_transfer -type n -rail VSS -join 0 -dir $dir -devices [list \
-        [list [width MADG] $L AB VG VG] \
-        [list [width MA] $L A_EN VG VM] \
-        [list [width MADM] $L AB VM VM] \
-        [list gap [expr {$wall_gap + $slot}]] \
-        [list [width MAT] $L VSS VR VR] \
-        [list [width MADT] $L VDDA VR VR]] \
-        -above {{VG VR} {VM narrow}} -below {{AB VDDA} {A_EN narrow} VSS}]
-    set switch [matched::device_row -name cny_switch -type n -rail VSS -join 0 -dir $dir -devices [list \
-        [list [width MG] $L G_EN VSS VG] \
-        [list [width MGD] $L GB VG VG] \
-        [list [width MSYG] $L SYB VG VG] \
-        [list gap $wall_gap] \
-        [list [width MSY] $L SY_EN VG VR] \
-        [list gap $wall_gap] \
-        [list [width MSYR] $L SYB VR VR] \
-        [list [width MGDT] $L VDDA VR VR] \
-        [list [width MGT] $L VSS VR VR]] \
-        -above {{VG narrow} {VR narrow} VSS} -below {{SY_EN narrow} SYB {GB VDDA} {G_EN narrow} VSS}]
-    set switch_axis [trim_switch $switch]
-    lassign [dict get $switch inner] x1 - x2 -
-    if {abs($switch_axis - ($x1 + $x2) / 2.0) > 0.001} {
-        error "cny: S_Y at x = $switch_axis is off the middle of its row"
-    }
-
-    set inverter_p [matched::device_row -name cny_inverter_p -type p -rail VDDA -join 0 -dir $dir -devices [list \
-        [list [width INVP] $L A_EN VDDA AB] \
-        [list [width INVP] $L G_EN VDDA GB] \
-        [list [width INVP] $L SY_EN VDDA SYB]] \
-        -above {VDDA AB GB SYB} -below {A_EN G_EN SY_EN}]
-    set inverter_n [matched::device_row -name cny_inverter_n -type n -rail VSS -join 0 -dir $dir -devices [list \
-        [list [width INVN] $L A_EN VSS AB] \
-        [list [width INVN] $L G_EN VSS GB] \
-        [list [width INVN] $L SY_EN VSS SYB]] \
-        -above {VSS AB GB SYB} -below {A_EN G_EN SY_EN}]
+    set rows [rows]
+    dict with rows {}
+    set finger [matched::finger_cap -name cny_finger -fingers 2 -length [width CF] \
+        -width $finger_width -space $finger_space -dir $dir]
 
     set previous [matched::start_cell cny::build cny]
 
     # PLACEMENT
     # The array is centred on x = 0 with its lower edge at y = 0, and the
-    # rows are stacked below it, each centred on its own middle.
+    # rows are stacked below it. The rows of VR and VG are centred on their
+    # middles, and the inverter rows put the gap after MOV and MSM under A's
+    # controls.
     lassign [dict get $array bbox] ax1 ay1 ax2 ay2
     set array [place $array [matched::on_grid [expr {-($ax1 + $ax2) / 2.0}]] [matched::on_grid [expr {-$ay1}]]]
     lassign [lindex [metal $array {port G}] 1] - gy1 - -
@@ -256,14 +348,18 @@ proc cny::build {} {
     set side_x [expr {-($sx2 - $sx1) / 2.0 - 0.8}]
     set control_x [dict create SYB 0.0 SY_EN [expr {-$control_pitch}] GB [expr {-2 * $control_pitch}] \
         G_EN [expr {-3 * $control_pitch}] AB $side_x A_EN [expr {$side_x - $control_pitch}]]
-    set inverter_x [expr {([dict get $control_x A_EN] + [dict get $control_x SYB]) / 2.0}]
+    set inverter_dx [expr {([dict get $control_x AB] + [dict get $control_x A_EN]) / 2.0 - $inverter_split}]
 
     set y [expr {$bus_y - $bus_width / 2.0 - $row_gap}]
-    foreach key {reset transfer switch inverter_p inverter_n} centre [list 0.0 0.0 0.0 $inverter_x $inverter_x] {
+    foreach key {reset transfer switch inverter_p inverter_n} shift [list {} {} {} $inverter_dx $inverter_dx] {
         set result [set $key]
         lassign [dict get $result bbox] x1 y1 x2 y2
         lassign [dict get $result inner] ix1 - ix2 -
-        set dx [matched::on_grid [expr {$centre - ($ix1 + $ix2) / 2.0}]]
+        if {$shift eq ""} {
+            set dx [matched::on_grid [expr {-($ix1 + $ix2) / 2.0}]]
+        } else {
+            set dx [matched::on_grid $shift]
+        }
         set dy [matched::on_grid [expr {$y - $y2}]]
         set $key [place $result $dx $dy]
         set y [expr {$dy + $y1 - $row_gap}]
@@ -275,10 +371,34 @@ proc cny::build {} {
         set outer [expr {max($outer, -$x1, $x2)}]
     }
 
+    # CF stands beside the transfer row, right of VR's line.
+    lassign [to_top $transfer [dict get $transfer outer]] - ty1 tx2 ty2
+    lassign [dict get $finger bbox] fx1 fy1 fx2 fy2
+    set finger_x [matched::on_grid [expr {max($tx2, $node_x + 0.2) + $finger_clearance - $fx1}]]
+    set finger_y [matched::on_grid [expr {($ty1 + $ty2 - $fy1 - $fy2) / 2.0}]]
+    set finger [place $finger $finger_x $finger_y]
+    set finger_right [expr {$finger_x + $fx2}]
+
+    # The supplies run outside the rows, VDDA and VSS on the right, with VSS
+    # mirrored on the left beyond A's controls. VM's line stands off beyond
+    # that VSS line, which shields it from A_EN, and VREF runs outermost.
+    set x_vdd [expr {max($outer + 0.8, $finger_right + $finger_clearance + 0.2)}]
+    set x_vss [expr {max($x_vdd + 0.8, -[dict get $control_x A_EN] + $control_pitch)}]
+    set x_vm [expr {-$x_vss - $vm_space}]
+    set x_vref [expr {$x_vm - $vm_space}]
+
+    # The MPM row stands left of VREF's line, level with the top of the
+    # inverters, with its ring under that line. Its gates take VDDA from a
+    # line of their own on the far side.
+    lassign [dict get $linear bbox] - - - ly2
+    lassign [dict get $linear outer] - - lx2 -
+    lassign [to_top $inverter_p [dict get $inverter_p bbox]] - - - iy2
+    set linear [place $linear [matched::on_grid [expr {$x_vref + 0.3 - $lx2}]] [matched::on_grid [expr {$iy2 - $ly2}]]]
+    set x_vdd_linear [expr {[lindex [to_top $linear [dict get $linear bbox]] 0] - 0.8}]
+
     # WALLS
     # VSS walls in metal1 join the rings across the rows, one on either side
     # of S_Y and one between A's dummy on VM and A's twin.
-    set wall_x [expr {$half + ($matched::row_diffusion_space + $wall_gap) / 2.0}]
     foreach row [list $switch $switch $transfer] x [list -$wall_x $wall_x 0.0] {
         lassign [to_top $row [dict get $row inner]] - wy1 - wy2
         matched::rect metal1 [list [expr {$x - $wall_width / 2.0}] $wy1 [expr {$x + $wall_width / 2.0}] $wy2]
@@ -309,9 +429,34 @@ proc cny::build {} {
     matched::rect metal5 [list -$h [expr {$bus_y - $h}] $h [expr {$bus_y + 2.6 - $h}]]
     connect 0.0 [list $array {port BOTTOM} $transfer {track below VSS} $switch {track above VSS}]
 
+    # VM
+    # VM rises from its track in the transfer row to the gap above it, where
+    # it turns left in metal2 across VG's line to its own line, which runs
+    # down beside the rows to the inverters and the MPM row.
+    set vm_rect [lindex [metal $transfer {track above VM}] 1]
+    lassign [matched::mid $vm_rect] x_tap
+    set vm_gap [expr {$ty2 + $row_gap / 2.0}]
+    connect $x_tap [list $transfer {track above VM}] [list $vm_gap]
+    matched::via2_landing_at $x_tap $vm_gap
+    matched::via2_landing_at $x_vm $vm_gap
+    matched::rect metal2 [list [expr {$x_vm - 0.2}] [expr {$vm_gap - 0.16}] [expr {$x_tap + 0.2}] [expr {$vm_gap + 0.16}]]
+    connect $x_vm [list $inverter_p {track above VM} $inverter_n {track above VM} $linear {track above VM}] \
+        [list $vm_gap]
+
+    # CF
+    lassign [lindex [metal $finger {port A}] 1] fx1 fy1 - fy2
+    set y [expr {($fy1 + $fy2) / 2.0}]
+    matched::via2_landing_at $node_x $y
+    matched::rect metal2 [list [expr {$node_x - 0.2}] [expr {$y - 0.16}] [expr {$fx1 + 0.1}] [expr {$y + 0.16}]]
+    lassign [lindex [metal $finger {port B}] 1] - fy1 fx2 fy2
+    set finger_vss [expr {($fy1 + $fy2) / 2.0}]
+    matched::rect metal2 [list [expr {$fx2 - 0.1}] [expr {$finger_vss - 0.16}] [expr {$x_vss + 0.2}] [expr {$finger_vss + 0.16}]]
+    matched::via2_landing_at $x_vss $finger_vss
+
     # CONTROLS
     # Each control and its complement run down to both inverter rows, those
-    # of A beside the switch row, and the controls go on to the lower edge.
+    # of A beside the switch row, and the controls go on to the lower edge
+    # of the inverters.
     foreach net {A_EN AB G_EN GB SY_EN SYB} {
         set x [dict get $control_x $net]
         set row [expr {$net in {A_EN AB} ? $transfer : $switch}]
@@ -321,37 +466,39 @@ proc cny::build {} {
             connect $x $targets [list $bottom]
         } else {
             lappend targets $inverter_p [list track above $net] $inverter_n [list track above $net]
+            if {$net eq "GB"} {
+                lappend targets $inverter_p {track below GB}
+            }
             connect $x $targets
         }
     }
 
     # SUPPLIES
-    # VDDA shares its level with a control in two rows, so it is reached
-    # from the right only.
-    set x_vdd [expr {$outer + 0.8}]
-    set x_vss [expr {$outer + 1.6}]
-    connect $x_vdd [list $reset {track below VDDA} $transfer {track below VDDA} $switch {track below VDDA} \
-        $inverter_p {track above VDDA}]
-    foreach sign {-1 1} {
+    connect $x_vdd [list $reset {track below VDDA} $inverter_p {track above VDDA}]
+    connect $x_vdd_linear [list $reset {track below VDDA} $linear {track below VDDA}]
+    foreach sign {-1 1} span [list [list $bottom] [list $finger_vss]] {
         connect [expr {$sign * $x_vss}] [list $transfer {track below VSS} $switch {track above VSS} \
-            $switch {track below VSS} $inverter_n {track above VSS}]
+            $switch {track below VSS} $inverter_n {track above VSS}] $span
     }
+    lassign [to_top $linear [dict get $linear inner]] - ry1 - ry2
+    set ring_y [matched::on_grid [expr {($ry1 + $ry2) / 2.0}]]
+    connect $x_vref [list $reset {track above VREF}] [list $ring_y]
+    drop $x_vref $ring_y
 
     # PORTS
     set ports {}
     foreach net {VR VG} sign {1 -1} {
         lappend ports $net [stub [expr {$sign * $node_x}] [expr {$bus_y - $h - 0.6}]]
     }
-    foreach net {VM R_B} row [list $transfer $reset] side {above below} {
-        set rect [lindex [metal $row [list track $side $net]] 1]
-        lassign [matched::mid $rect] x
-        lappend ports $net [stub $x [tap $x $rect]]
-    }
+    lappend ports VM [stub $x_tap [expr {$vm_gap - 0.2}]]
+    set rect [lindex [metal $reset {track below R_B}] 1]
+    lassign [matched::mid $rect] x
+    lappend ports R_B [stub $x [tap $x $rect]]
     foreach net {G_EN SY_EN A_EN} {
         lappend ports $net [stub [dict get $control_x $net] [expr {$bottom + 0.4}]]
     }
-    set x [expr {[lindex [to_top $reset [dict get $reset inner]] 2] - 1.0}]
-    lappend ports VREF [stub $x [tap $x [lindex [metal $reset {track above VREF}] 1]]]
+    lassign [lindex [metal $reset {track above VREF}] 1] - y1 - y2
+    lappend ports VREF [stub $x_vref [expr {($y1 + $y2) / 2.0}]]
     lassign [lindex [metal $inverter_p {track above VDDA}] 1] - y1 - y2
     lappend ports VDDA [stub $x_vdd [expr {($y1 + $y2) / 2.0}]]
     lassign [lindex [metal $inverter_n {track above VSS}] 1] - y1 - y2

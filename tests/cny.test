@@ -54,9 +54,24 @@ test cny-units {50 units on each node over VSS, and the ring's dummies shorted t
     helpers::mim_counts $netlist
 } -result {{VG VSS} 50 {VR VSS} 50 {VSS VSS} 62}
 
-test cny-coupling {VR and VG couple by less than 0.3 fF} -body {
+test cny-coupling {VR and VG couple by less than 0.15 fF, half of the row's limit} -body {
     set c [coupling $netlist VR VG]
-    expr {$c > 0.0 && $c < 0.3}
+    expr {$c > 0.0 && $c < 0.15}
 } -result 1
+
+test cny-switch {S_Y is one nfet of 3 um between VR and VG} -body {
+    set found {}
+    foreach line [helpers::device_lines $netlist] {
+        if {[regexp {^X\S+ (VR|VG) SY_EN (VR|VG) VSS sky130_fd_pr__nfet_01v8 .* w=(\S+) l=0.15} $line -> d s w]} {
+            lappend found [lsort [list $d $s]] $w
+        }
+    }
+    set found
+} -result {{VG VR} 3}
+
+test cny-linear {ten MPM of 5 um on VM in the VREF well} -body {
+    llength [lsearch -all -regexp [helpers::device_lines $netlist] \
+        {^X\S+ VM VDDA VM VREF sky130_fd_pr__pfet_01v8 .* w=5 l=0.15}]
+} -result 10
 
 cleanupTests

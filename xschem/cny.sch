@@ -13,6 +13,11 @@ C {devices/lab_pin.sym} 200 -120 0 1 {name=lCGVSS030 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -150 0 0 {name=CDUM model=cap_mim_m3_1 W=4.5 L=4.5 MF=62 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -180 0 1 {name=lCDUMVSS0-30 lab=VSS}
 C {devices/lab_pin.sym} 400 -120 0 1 {name=lCDUMVSS030 lab=VSS}
+C {devices/capa.sym} 600 -150 0 0 {name=CF value=1.0f m=1 fingers=2 length=4.5 width=0.14 space=0.14 spice_ignore=true}
+C {devices/lab_pin.sym} 600 -180 0 1 {name=lCFVR0-30 lab=VR}
+C {devices/lab_pin.sym} 600 -120 0 1 {name=lCFVSS030 lab=VSS}
+T {CF is the finger capacitor of the layout (matched::finger_cap, 2 fingers of 4.5 um at 0.14 um).
+It is metal only, so it is left out of the netlist and takes its value from extraction.} 660 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MR
 L=0.15
 W=0.42
@@ -69,7 +74,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=lMRTVG20-30 lab=VG}
 C {devices/lab_pin.sym} 420 0 0 1 {name=lMRTVREF200 lab=VREF}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MSY
 L=0.15
-W=4
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -87,7 +92,7 @@ C {devices/lab_pin.sym} 620 30 0 1 {name=lMSYVG2030 lab=VG}
 C {devices/lab_pin.sym} 620 0 0 1 {name=lMSYVSS200 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MSYR
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -105,7 +110,7 @@ C {devices/lab_pin.sym} 820 30 0 1 {name=lMSYRVR2030 lab=VR}
 C {devices/lab_pin.sym} 820 0 0 1 {name=lMSYRVSS200 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MSYG
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -190,7 +195,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 120 0 1 {name=lMGDTVR20-30 lab=VR}
-C {devices/lab_pin.sym} 780 150 0 0 {name=lMGDTVDDA-200 lab=VDDA}
+C {devices/lab_pin.sym} 780 150 0 0 {name=lMGDTVSS-200 lab=VSS}
 C {devices/lab_pin.sym} 820 180 0 1 {name=lMGDTVR2030 lab=VR}
 C {devices/lab_pin.sym} 820 150 0 1 {name=lMGDTVSS200 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MA
@@ -211,9 +216,9 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=lMAVG20-30 lab=VG}
 C {devices/lab_pin.sym} -20 300 0 0 {name=lMAA_EN-200 lab=A_EN}
 C {devices/lab_pin.sym} 20 330 0 1 {name=lMAVM2030 lab=VM}
 C {devices/lab_pin.sym} 20 300 0 1 {name=lMAVSS200 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MADG
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MADM
 L=0.15
-W=6.8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -225,29 +230,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 270 0 1 {name=lMADGVG20-30 lab=VG}
-C {devices/lab_pin.sym} 180 300 0 0 {name=lMADGAB-200 lab=AB}
-C {devices/lab_pin.sym} 220 330 0 1 {name=lMADGVG2030 lab=VG}
-C {devices/lab_pin.sym} 220 300 0 1 {name=lMADGVSS200 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MADM
-L=0.15
-W=1.2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 270 0 1 {name=lMADMVM20-30 lab=VM}
-C {devices/lab_pin.sym} 380 300 0 0 {name=lMADMAB-200 lab=AB}
-C {devices/lab_pin.sym} 420 330 0 1 {name=lMADMVM2030 lab=VM}
-C {devices/lab_pin.sym} 420 300 0 1 {name=lMADMVSS200 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MAT
+C {devices/lab_pin.sym} 220 270 0 1 {name=lMADMVM20-30 lab=VM}
+C {devices/lab_pin.sym} 180 300 0 0 {name=lMADMAB-200 lab=AB}
+C {devices/lab_pin.sym} 220 330 0 1 {name=lMADMVM2030 lab=VM}
+C {devices/lab_pin.sym} 220 300 0 1 {name=lMADMVSS200 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MAT
 L=0.15
 W=4
 nf=1
@@ -261,13 +248,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 270 0 1 {name=lMATVR20-30 lab=VR}
-C {devices/lab_pin.sym} 580 300 0 0 {name=lMATVSS-200 lab=VSS}
-C {devices/lab_pin.sym} 620 330 0 1 {name=lMATVR2030 lab=VR}
-C {devices/lab_pin.sym} 620 300 0 1 {name=lMATVSS200 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MADT
+C {devices/lab_pin.sym} 420 270 0 1 {name=lMATVR20-30 lab=VR}
+C {devices/lab_pin.sym} 380 300 0 0 {name=lMATVSS-200 lab=VSS}
+C {devices/lab_pin.sym} 420 330 0 1 {name=lMATVR2030 lab=VR}
+C {devices/lab_pin.sym} 420 300 0 1 {name=lMATVSS200 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MSM
 L=0.15
-W=6.8
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -279,13 +266,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 270 0 1 {name=lMADTVR20-30 lab=VR}
-C {devices/lab_pin.sym} 780 300 0 0 {name=lMADTVDDA-200 lab=VDDA}
-C {devices/lab_pin.sym} 820 330 0 1 {name=lMADTVR2030 lab=VR}
-C {devices/lab_pin.sym} 820 300 0 1 {name=lMADTVSS200 lab=VSS}
+C {devices/lab_pin.sym} 620 270 0 1 {name=lMSMVM20-30 lab=VM}
+C {devices/lab_pin.sym} 580 300 0 0 {name=lMSMG_EN-200 lab=G_EN}
+C {devices/lab_pin.sym} 620 330 0 1 {name=lMSMVSS2030 lab=VSS}
+C {devices/lab_pin.sym} 620 300 0 1 {name=lMSMVSS200 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MOV
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 330 0 1 {name=lMOVVM2030 lab=VM}
+C {devices/lab_pin.sym} 780 300 0 0 {name=lMOVGB-200 lab=GB}
+C {devices/lab_pin.sym} 820 270 0 1 {name=lMOVVM20-30 lab=VM}
+C {devices/lab_pin.sym} 820 300 0 1 {name=lMOVVDDA200 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MPR1
 L=0.15
-W=5
+W=5.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -303,7 +308,7 @@ C {devices/lab_pin.sym} 20 420 0 1 {name=lMPR1VR20-30 lab=VR}
 C {devices/lab_pin.sym} 20 450 0 1 {name=lMPR1VREF200 lab=VREF}
 C {sky130_fd_pr/pfet_01v8.sym} 200 450 0 0 {name=MPR2
 L=0.15
-W=5
+W=5.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -319,7 +324,43 @@ C {devices/lab_pin.sym} 220 480 0 1 {name=lMPR2VR2030 lab=VR}
 C {devices/lab_pin.sym} 180 450 0 0 {name=lMPR2VDDA-200 lab=VDDA}
 C {devices/lab_pin.sym} 220 420 0 1 {name=lMPR2VR20-30 lab=VR}
 C {devices/lab_pin.sym} 220 450 0 1 {name=lMPR2VREF200 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 400 450 0 0 {name=MPR3
+C {sky130_fd_pr/pfet_01v8.sym} 400 450 0 0 {name=MPG1
+L=0.15
+W=5.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 480 0 1 {name=lMPG1VG2030 lab=VG}
+C {devices/lab_pin.sym} 380 450 0 0 {name=lMPG1VDDA-200 lab=VDDA}
+C {devices/lab_pin.sym} 420 420 0 1 {name=lMPG1VG20-30 lab=VG}
+C {devices/lab_pin.sym} 420 450 0 1 {name=lMPG1VREF200 lab=VREF}
+C {sky130_fd_pr/pfet_01v8.sym} 600 450 0 0 {name=MPG2
+L=0.15
+W=5.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 480 0 1 {name=lMPG2VG2030 lab=VG}
+C {devices/lab_pin.sym} 580 450 0 0 {name=lMPG2VDDA-200 lab=VDDA}
+C {devices/lab_pin.sym} 620 420 0 1 {name=lMPG2VG20-30 lab=VG}
+C {devices/lab_pin.sym} 620 450 0 1 {name=lMPG2VREF200 lab=VREF}
+C {sky130_fd_pr/pfet_01v8.sym} 800 450 0 0 {name=MPM1
 L=0.15
 W=5
 nf=1
@@ -333,11 +374,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 480 0 1 {name=lMPR3VR2030 lab=VR}
-C {devices/lab_pin.sym} 380 450 0 0 {name=lMPR3VDDA-200 lab=VDDA}
-C {devices/lab_pin.sym} 420 420 0 1 {name=lMPR3VR20-30 lab=VR}
-C {devices/lab_pin.sym} 420 450 0 1 {name=lMPR3VREF200 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 600 450 0 0 {name=MPR4
+C {devices/lab_pin.sym} 820 480 0 1 {name=lMPM1VM2030 lab=VM}
+C {devices/lab_pin.sym} 780 450 0 0 {name=lMPM1VDDA-200 lab=VDDA}
+C {devices/lab_pin.sym} 820 420 0 1 {name=lMPM1VM20-30 lab=VM}
+C {devices/lab_pin.sym} 820 450 0 1 {name=lMPM1VREF200 lab=VREF}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPM2
 L=0.15
 W=5
 nf=1
@@ -351,11 +392,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 480 0 1 {name=lMPR4VR2030 lab=VR}
-C {devices/lab_pin.sym} 580 450 0 0 {name=lMPR4VDDA-200 lab=VDDA}
-C {devices/lab_pin.sym} 620 420 0 1 {name=lMPR4VR20-30 lab=VR}
-C {devices/lab_pin.sym} 620 450 0 1 {name=lMPR4VREF200 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 800 450 0 0 {name=MPR5
+C {devices/lab_pin.sym} 20 630 0 1 {name=lMPM2VM2030 lab=VM}
+C {devices/lab_pin.sym} -20 600 0 0 {name=lMPM2VDDA-200 lab=VDDA}
+C {devices/lab_pin.sym} 20 570 0 1 {name=lMPM2VM20-30 lab=VM}
+C {devices/lab_pin.sym} 20 600 0 1 {name=lMPM2VREF200 lab=VREF}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPM3
 L=0.15
 W=5
 nf=1
@@ -369,11 +410,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 480 0 1 {name=lMPR5VR2030 lab=VR}
-C {devices/lab_pin.sym} 780 450 0 0 {name=lMPR5VDDA-200 lab=VDDA}
-C {devices/lab_pin.sym} 820 420 0 1 {name=lMPR5VR20-30 lab=VR}
-C {devices/lab_pin.sym} 820 450 0 1 {name=lMPR5VREF200 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPR6
+C {devices/lab_pin.sym} 220 630 0 1 {name=lMPM3VM2030 lab=VM}
+C {devices/lab_pin.sym} 180 600 0 0 {name=lMPM3VDDA-200 lab=VDDA}
+C {devices/lab_pin.sym} 220 570 0 1 {name=lMPM3VM20-30 lab=VM}
+C {devices/lab_pin.sym} 220 600 0 1 {name=lMPM3VREF200 lab=VREF}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPM4
 L=0.15
 W=5
 nf=1
@@ -387,11 +428,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 630 0 1 {name=lMPR6VR2030 lab=VR}
-C {devices/lab_pin.sym} -20 600 0 0 {name=lMPR6VDDA-200 lab=VDDA}
-C {devices/lab_pin.sym} 20 570 0 1 {name=lMPR6VR20-30 lab=VR}
-C {devices/lab_pin.sym} 20 600 0 1 {name=lMPR6VREF200 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPR7
+C {devices/lab_pin.sym} 420 630 0 1 {name=lMPM4VM2030 lab=VM}
+C {devices/lab_pin.sym} 380 600 0 0 {name=lMPM4VDDA-200 lab=VDDA}
+C {devices/lab_pin.sym} 420 570 0 1 {name=lMPM4VM20-30 lab=VM}
+C {devices/lab_pin.sym} 420 600 0 1 {name=lMPM4VREF200 lab=VREF}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPM5
 L=0.15
 W=5
 nf=1
@@ -405,11 +446,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 630 0 1 {name=lMPR7VR2030 lab=VR}
-C {devices/lab_pin.sym} 180 600 0 0 {name=lMPR7VDDA-200 lab=VDDA}
-C {devices/lab_pin.sym} 220 570 0 1 {name=lMPR7VR20-30 lab=VR}
-C {devices/lab_pin.sym} 220 600 0 1 {name=lMPR7VREF200 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPR8
+C {devices/lab_pin.sym} 620 630 0 1 {name=lMPM5VM2030 lab=VM}
+C {devices/lab_pin.sym} 580 600 0 0 {name=lMPM5VDDA-200 lab=VDDA}
+C {devices/lab_pin.sym} 620 570 0 1 {name=lMPM5VM20-30 lab=VM}
+C {devices/lab_pin.sym} 620 600 0 1 {name=lMPM5VREF200 lab=VREF}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPM6
 L=0.15
 W=5
 nf=1
@@ -423,11 +464,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 630 0 1 {name=lMPR8VR2030 lab=VR}
-C {devices/lab_pin.sym} 380 600 0 0 {name=lMPR8VDDA-200 lab=VDDA}
-C {devices/lab_pin.sym} 420 570 0 1 {name=lMPR8VR20-30 lab=VR}
-C {devices/lab_pin.sym} 420 600 0 1 {name=lMPR8VREF200 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPG1
+C {devices/lab_pin.sym} 820 630 0 1 {name=lMPM6VM2030 lab=VM}
+C {devices/lab_pin.sym} 780 600 0 0 {name=lMPM6VDDA-200 lab=VDDA}
+C {devices/lab_pin.sym} 820 570 0 1 {name=lMPM6VM20-30 lab=VM}
+C {devices/lab_pin.sym} 820 600 0 1 {name=lMPM6VREF200 lab=VREF}
+C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=MPM7
 L=0.15
 W=5
 nf=1
@@ -441,11 +482,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 630 0 1 {name=lMPG1VG2030 lab=VG}
-C {devices/lab_pin.sym} 580 600 0 0 {name=lMPG1VDDA-200 lab=VDDA}
-C {devices/lab_pin.sym} 620 570 0 1 {name=lMPG1VG20-30 lab=VG}
-C {devices/lab_pin.sym} 620 600 0 1 {name=lMPG1VREF200 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPG2
+C {devices/lab_pin.sym} 20 780 0 1 {name=lMPM7VM2030 lab=VM}
+C {devices/lab_pin.sym} -20 750 0 0 {name=lMPM7VDDA-200 lab=VDDA}
+C {devices/lab_pin.sym} 20 720 0 1 {name=lMPM7VM20-30 lab=VM}
+C {devices/lab_pin.sym} 20 750 0 1 {name=lMPM7VREF200 lab=VREF}
+C {sky130_fd_pr/pfet_01v8.sym} 200 750 0 0 {name=MPM8
 L=0.15
 W=5
 nf=1
@@ -459,11 +500,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 630 0 1 {name=lMPG2VG2030 lab=VG}
-C {devices/lab_pin.sym} 780 600 0 0 {name=lMPG2VDDA-200 lab=VDDA}
-C {devices/lab_pin.sym} 820 570 0 1 {name=lMPG2VG20-30 lab=VG}
-C {devices/lab_pin.sym} 820 600 0 1 {name=lMPG2VREF200 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=MPG3
+C {devices/lab_pin.sym} 220 780 0 1 {name=lMPM8VM2030 lab=VM}
+C {devices/lab_pin.sym} 180 750 0 0 {name=lMPM8VDDA-200 lab=VDDA}
+C {devices/lab_pin.sym} 220 720 0 1 {name=lMPM8VM20-30 lab=VM}
+C {devices/lab_pin.sym} 220 750 0 1 {name=lMPM8VREF200 lab=VREF}
+C {sky130_fd_pr/pfet_01v8.sym} 400 750 0 0 {name=MPM9
 L=0.15
 W=5
 nf=1
@@ -477,11 +518,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 780 0 1 {name=lMPG3VG2030 lab=VG}
-C {devices/lab_pin.sym} -20 750 0 0 {name=lMPG3VDDA-200 lab=VDDA}
-C {devices/lab_pin.sym} 20 720 0 1 {name=lMPG3VG20-30 lab=VG}
-C {devices/lab_pin.sym} 20 750 0 1 {name=lMPG3VREF200 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 200 750 0 0 {name=MPG4
+C {devices/lab_pin.sym} 420 780 0 1 {name=lMPM9VM2030 lab=VM}
+C {devices/lab_pin.sym} 380 750 0 0 {name=lMPM9VDDA-200 lab=VDDA}
+C {devices/lab_pin.sym} 420 720 0 1 {name=lMPM9VM20-30 lab=VM}
+C {devices/lab_pin.sym} 420 750 0 1 {name=lMPM9VREF200 lab=VREF}
+C {sky130_fd_pr/pfet_01v8.sym} 600 750 0 0 {name=MPM10
 L=0.15
 W=5
 nf=1
@@ -495,83 +536,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 780 0 1 {name=lMPG4VG2030 lab=VG}
-C {devices/lab_pin.sym} 180 750 0 0 {name=lMPG4VDDA-200 lab=VDDA}
-C {devices/lab_pin.sym} 220 720 0 1 {name=lMPG4VG20-30 lab=VG}
-C {devices/lab_pin.sym} 220 750 0 1 {name=lMPG4VREF200 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 400 750 0 0 {name=MPG5
-L=0.15
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 780 0 1 {name=lMPG5VG2030 lab=VG}
-C {devices/lab_pin.sym} 380 750 0 0 {name=lMPG5VDDA-200 lab=VDDA}
-C {devices/lab_pin.sym} 420 720 0 1 {name=lMPG5VG20-30 lab=VG}
-C {devices/lab_pin.sym} 420 750 0 1 {name=lMPG5VREF200 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 600 750 0 0 {name=MPG6
-L=0.15
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 780 0 1 {name=lMPG6VG2030 lab=VG}
-C {devices/lab_pin.sym} 580 750 0 0 {name=lMPG6VDDA-200 lab=VDDA}
-C {devices/lab_pin.sym} 620 720 0 1 {name=lMPG6VG20-30 lab=VG}
-C {devices/lab_pin.sym} 620 750 0 1 {name=lMPG6VREF200 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 800 750 0 0 {name=MPG7
-L=0.15
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 780 0 1 {name=lMPG7VG2030 lab=VG}
-C {devices/lab_pin.sym} 780 750 0 0 {name=lMPG7VDDA-200 lab=VDDA}
-C {devices/lab_pin.sym} 820 720 0 1 {name=lMPG7VG20-30 lab=VG}
-C {devices/lab_pin.sym} 820 750 0 1 {name=lMPG7VREF200 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MPG8
-L=0.15
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 930 0 1 {name=lMPG8VG2030 lab=VG}
-C {devices/lab_pin.sym} -20 900 0 0 {name=lMPG8VDDA-200 lab=VDDA}
-C {devices/lab_pin.sym} 20 870 0 1 {name=lMPG8VG20-30 lab=VG}
-C {devices/lab_pin.sym} 20 900 0 1 {name=lMPG8VREF200 lab=VREF}
-C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=MSYBN
+C {devices/lab_pin.sym} 620 780 0 1 {name=lMPM10VM2030 lab=VM}
+C {devices/lab_pin.sym} 580 750 0 0 {name=lMPM10VDDA-200 lab=VDDA}
+C {devices/lab_pin.sym} 620 720 0 1 {name=lMPM10VM20-30 lab=VM}
+C {devices/lab_pin.sym} 620 750 0 1 {name=lMPM10VREF200 lab=VREF}
+C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=MSYBN
 L=0.15
 W=0.5
 nf=1
@@ -585,11 +554,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 870 0 1 {name=lMSYBNSYB20-30 lab=SYB}
-C {devices/lab_pin.sym} 180 900 0 0 {name=lMSYBNSY_EN-200 lab=SY_EN}
-C {devices/lab_pin.sym} 220 930 0 1 {name=lMSYBNVSS2030 lab=VSS}
-C {devices/lab_pin.sym} 220 900 0 1 {name=lMSYBNVSS200 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MSYBP
+C {devices/lab_pin.sym} 820 720 0 1 {name=lMSYBNSYB20-30 lab=SYB}
+C {devices/lab_pin.sym} 780 750 0 0 {name=lMSYBNSY_EN-200 lab=SY_EN}
+C {devices/lab_pin.sym} 820 780 0 1 {name=lMSYBNVSS2030 lab=VSS}
+C {devices/lab_pin.sym} 820 750 0 1 {name=lMSYBNVSS200 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MSYBP
 L=0.15
 W=1
 nf=1
@@ -603,11 +572,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 930 0 1 {name=lMSYBPSYB2030 lab=SYB}
-C {devices/lab_pin.sym} 380 900 0 0 {name=lMSYBPSY_EN-200 lab=SY_EN}
-C {devices/lab_pin.sym} 420 870 0 1 {name=lMSYBPVDDA20-30 lab=VDDA}
-C {devices/lab_pin.sym} 420 900 0 1 {name=lMSYBPVDDA200 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=MGBN
+C {devices/lab_pin.sym} 20 930 0 1 {name=lMSYBPSYB2030 lab=SYB}
+C {devices/lab_pin.sym} -20 900 0 0 {name=lMSYBPSY_EN-200 lab=SY_EN}
+C {devices/lab_pin.sym} 20 870 0 1 {name=lMSYBPVDDA20-30 lab=VDDA}
+C {devices/lab_pin.sym} 20 900 0 1 {name=lMSYBPVDDA200 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=MGBN
 L=0.15
 W=0.5
 nf=1
@@ -621,11 +590,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 870 0 1 {name=lMGBNGB20-30 lab=GB}
-C {devices/lab_pin.sym} 580 900 0 0 {name=lMGBNG_EN-200 lab=G_EN}
-C {devices/lab_pin.sym} 620 930 0 1 {name=lMGBNVSS2030 lab=VSS}
-C {devices/lab_pin.sym} 620 900 0 1 {name=lMGBNVSS200 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MGBP
+C {devices/lab_pin.sym} 220 870 0 1 {name=lMGBNGB20-30 lab=GB}
+C {devices/lab_pin.sym} 180 900 0 0 {name=lMGBNG_EN-200 lab=G_EN}
+C {devices/lab_pin.sym} 220 930 0 1 {name=lMGBNVSS2030 lab=VSS}
+C {devices/lab_pin.sym} 220 900 0 1 {name=lMGBNVSS200 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MGBP
 L=0.15
 W=1
 nf=1
@@ -639,11 +608,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 930 0 1 {name=lMGBPGB2030 lab=GB}
-C {devices/lab_pin.sym} 780 900 0 0 {name=lMGBPG_EN-200 lab=G_EN}
-C {devices/lab_pin.sym} 820 870 0 1 {name=lMGBPVDDA20-30 lab=VDDA}
-C {devices/lab_pin.sym} 820 900 0 1 {name=lMGBPVDDA200 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=MABN
+C {devices/lab_pin.sym} 420 930 0 1 {name=lMGBPGB2030 lab=GB}
+C {devices/lab_pin.sym} 380 900 0 0 {name=lMGBPG_EN-200 lab=G_EN}
+C {devices/lab_pin.sym} 420 870 0 1 {name=lMGBPVDDA20-30 lab=VDDA}
+C {devices/lab_pin.sym} 420 900 0 1 {name=lMGBPVDDA200 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=MABN
 L=0.15
 W=0.5
 nf=1
@@ -657,11 +626,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1020 0 1 {name=lMABNAB20-30 lab=AB}
-C {devices/lab_pin.sym} -20 1050 0 0 {name=lMABNA_EN-200 lab=A_EN}
-C {devices/lab_pin.sym} 20 1080 0 1 {name=lMABNVSS2030 lab=VSS}
-C {devices/lab_pin.sym} 20 1050 0 1 {name=lMABNVSS200 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1050 0 0 {name=MABP
+C {devices/lab_pin.sym} 620 870 0 1 {name=lMABNAB20-30 lab=AB}
+C {devices/lab_pin.sym} 580 900 0 0 {name=lMABNA_EN-200 lab=A_EN}
+C {devices/lab_pin.sym} 620 930 0 1 {name=lMABNVSS2030 lab=VSS}
+C {devices/lab_pin.sym} 620 900 0 1 {name=lMABNVSS200 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MABP
 L=0.15
 W=1
 nf=1
@@ -675,10 +644,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1080 0 1 {name=lMABPAB2030 lab=AB}
-C {devices/lab_pin.sym} 180 1050 0 0 {name=lMABPA_EN-200 lab=A_EN}
-C {devices/lab_pin.sym} 220 1020 0 1 {name=lMABPVDDA20-30 lab=VDDA}
-C {devices/lab_pin.sym} 220 1050 0 1 {name=lMABPVDDA200 lab=VDDA}
+C {devices/lab_pin.sym} 820 930 0 1 {name=lMABPAB2030 lab=AB}
+C {devices/lab_pin.sym} 780 900 0 0 {name=lMABPA_EN-200 lab=A_EN}
+C {devices/lab_pin.sym} 820 870 0 1 {name=lMABPVDDA20-30 lab=VDDA}
+C {devices/lab_pin.sym} 820 900 0 1 {name=lMABPVDDA200 lab=VDDA}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=VR}
 C {devices/iopin.sym} -200 30 0 0 {name=p2 lab=VG}
 C {devices/iopin.sym} -200 60 0 0 {name=p3 lab=VM}
