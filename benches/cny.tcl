@@ -5,8 +5,8 @@ namespace eval cny {
     variable columns {time v(vr) v(vg) v(vm) v(vref) v(vdda) v(r_b) v(g_en) v(sy_en) v(a_en) v(clk)}
     variable cycles 10
     variable codes 1024       ;# one LSB is V(VREF) over this
-    variable near 0.01        ;# share of VDDA where a rising control leaves its rail
-    variable far 0.99         ;# and where a falling one leaves its rail
+    variable near 0.001       ;# share of VDDA where a rising control leaves its rail
+    variable far 0.999        ;# and where a falling one leaves its rail
 }
 
 # WAVEFORM

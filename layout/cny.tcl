@@ -12,12 +12,12 @@ namespace eval cny {
         MSY 3 MSYR 1.5 MSYG 1.5
         MG 2 MGD 1 MGT 1 MGDT 1
         MA 8 MADM 8 MAT 4
-        MSM 0.42 MOV 1.5
+        MSM 0.42 MOV 3
         MPR 5.5 MPG 5.5 MPM 5
         INVN 0.5 INVP 1
         CF 4.5
     }
-    variable counts {MPR 2 MPG 2 MPM 10}
+    variable counts {MPR 2 MPG 2 MPM 11}
     variable unit 4.5
     variable columns 25
     variable finger_width 0.14

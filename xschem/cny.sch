@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} 620 330 0 1 {name=lMSMVSS2030 lab=VSS}
 C {devices/lab_pin.sym} 620 300 0 1 {name=lMSMVSS200 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MOV
 L=0.15
-W=1.5
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -540,6 +540,24 @@ C {devices/lab_pin.sym} 620 780 0 1 {name=lMPM10VM2030 lab=VM}
 C {devices/lab_pin.sym} 580 750 0 0 {name=lMPM10VDDA-200 lab=VDDA}
 C {devices/lab_pin.sym} 620 720 0 1 {name=lMPM10VM20-30 lab=VM}
 C {devices/lab_pin.sym} 620 750 0 1 {name=lMPM10VREF200 lab=VREF}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPM11
+L=0.15
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=lMPM11VM2030 lab=VM}
+C {devices/lab_pin.sym} 980 0 0 0 {name=lMPM11VDDA-200 lab=VDDA}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=lMPM11VM20-30 lab=VM}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=lMPM11VREF200 lab=VREF}
 C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=MSYBN
 L=0.15
 W=0.5

@@ -197,10 +197,10 @@ test report-clean "the report prints each figure once in its unit and V_minus fo
         [handcheck::figure $printed vr_vg_coupling_ff]
 } -result {{c_r_level_lsb settle_lsb v_minus_mv gain_y halving_block_lsb halving_level vr_vg_coupling_ff} -0.2500 0.0200 {435.2000 217.6000 108.8000 54.4300 27.1900 13.6000 6.8000 3.4000 1.7000 0.8500} 0.850000 0.03000 4 0.3010}
 
-test instants-clean "the instants are read where each control leaves its rail by 1 % of VDDA" -body {
+test instants-clean "the instants are read where each control leaves its rail by 0.1 % of VDDA" -body {
     set instants [cny::instants [cny::read_waveform [write_waveform instants {}]]]
     set s [cycle_start 1]
-    lmap key {sy_close sy_open g_open a_close clk} offset {31.252 60.502 29.252 62.502 78.127} {
+    lmap key {sy_close sy_open g_open a_close clk} offset {31.2502 60.5002 29.2502 62.5002 78.1252} {
         handcheck::within [lindex [dict get $instants $key] 0] [expr {($s + $offset) * 1e-9}] 1e-9
     }
 } -result {1 1 1 1 1}
@@ -283,7 +283,7 @@ test fail-sy-count "eleven S_Y closings fail and name the count" -body {
 
 test fail-order "a CLK edge before A closes fails" -body {
     cny::figures [write_waveform early_clk {clk_shift -40}] [good_netlist]
-} -returnCodes error -result {cycle 1 out of order: S_Y closes at 3400.002 ns, A at 3431.252 ns and CLK rises at 3406.877 ns}
+} -returnCodes error -result {cycle 1 out of order: S_Y closes at 3400.000 ns, A at 3431.250 ns and CLK rises at 3406.875 ns}
 
 test fail-garbled "a garbled number fails and names the line" -body {
     set path [write_waveform garbled {}]
