@@ -44,6 +44,9 @@ namespace eval cny {
     variable vm_space 1.5               ;# VM's line to its neighbours
     variable via4_size 1.18
     variable stub 0.8
+    variable metal3_space 0.3
+    variable shield_space 0.7           ;# R_B's VSS shield to VR's line
+    variable gate_drop 0.3
 }
 
 proc cny::width {device} {
@@ -221,6 +224,47 @@ proc cny::stagger_switch {row wall_x} {
     return $x
 }
 
+# GATE CONTACTS
+# MR's gate contact sits 0.2 um below its drain column on VR and swings with
+# R_B. It is moved down by gate_drop on a longer poly neck, and so is that of
+# MRT, its twin on VG's side.
+proc cny::lower_gates {row xs} {
+    variable dir
+    variable gate_drop
+    set layers {poly locali metal1 polycont viali}
+
+    load [dict get $row cell] -silent
+    foreach x $xs {
+        lassign [matched::paint_bbox [list [expr {$x - 0.2}] -1.0 [expr {$x + 0.2}] 0.0] polycont] - y1 - y2
+        set area [list [expr {$x - 0.2}] [expr {$y1 - 0.085}] [expr {$x + 0.2}] [expr {$y2 + 0.085}]]
+        lassign [matched::paint_bbox [list [expr {$x - 0.2}] [lindex $area 3] [expr {$x + 0.2}] 0.0] poly] neck_x1 - neck_x2 -
+        set shapes {}
+        foreach layer $layers {
+            dict set shapes $layer [matched::shift [matched::paint_bbox $area $layer] 0.0 [expr {-$gate_drop}]]
+        }
+        matched::box_um [matched::shift $area 0.0 [expr {-$gate_drop}]]
+        foreach layer $layers {
+            erase $layer
+        }
+        matched::box_um $area
+        foreach layer $layers {
+            erase $layer
+        }
+        dict for {layer rect} $shapes {
+            matched::rect $layer $rect
+        }
+        matched::rect poly [list $neck_x1 [lindex [dict get $shapes poly] 3] $neck_x2 [lindex $area 3]]
+    }
+
+    set here [pwd]
+    cd $dir
+    try {
+        save [dict get $row cell]
+    } finally {
+        cd $here
+    }
+}
+
 # ROWS
 proc cny::rows {} {
     variable dir
@@ -247,7 +291,12 @@ proc cny::rows {} {
         lappend devices [list [width MPR] $L VDDA VR VR]
     }
     set reset [matched::device_row -name cny_reset -type p -rail VREF -join 0 -dir $dir -devices $devices \
-        -above {{VG VR} VREF} -below {VDDA {R_B narrow}}]
+        -above {{VG VR} VREF} -below {{R_B narrow} VDDA}]
+    # R_B's track is the nearer one, so that VDDA's track shields it from
+    # VR's track in the transfer row below.
+    lassign [matched::mid [lindex [dict get $reset straps R_B] 0]] x
+    lassign [dict get $reset inner] x1 - x2 -
+    lower_gates $reset [list $x [expr {$x1 + $x2 - $x}]]
 
     set transfer [matched::device_row -name cny_transfer -type n -rail VSS -join 0 -dir $dir -devices [list \
         [list [width MA] $L A_EN VG VM] \
@@ -323,6 +372,10 @@ proc cny::build {} {
     variable finger_space
     variable finger_clearance
     variable vm_space
+    variable metal3_width
+    variable metal3_space
+    variable shield_space
+    variable stub
 
     # SUBCELLS
     set array [matched::plate_array -name cny_array -width $unit -length $unit -dir $dir -map [list \
@@ -443,6 +496,23 @@ proc cny::build {} {
     connect $x_vm [list $inverter_p {track above VM} $inverter_n {track above VM} $linear {track above VM}] \
         [list $vm_gap]
 
+    # R_B
+    # VR's line faces R_B's metal across the reset row, so a VSS shield in
+    # metal3 stands between them. It runs from below R_B's port to the top of
+    # MR's channel and turns back to VSS's line on the axis, and VG's side
+    # has its mirror image.
+    set shield_x [expr {$node_x - $metal3_width - $shield_space}]
+    set rb_x [expr {$shield_x - $metal3_width - $metal3_space}]
+    set rb_y [tap $rb_x [lindex [metal $reset {track below R_B}] 1]]
+    set arm_y [expr {$rb_y - $stub / 2.0 - $metal3_space - $metal3_width / 2.0}]
+    set half [expr {$metal3_width / 2.0}]
+    lassign [dict get $reset offset] - reset_y
+    foreach sign {-1 1} {
+        set x [expr {$sign * $shield_x}]
+        line $x [expr {$arm_y - $half}] [expr {$reset_y + [width MR]}]
+        matched::rect metal3 [list [expr {min($x, 0.0)}] [expr {$arm_y - $half}] [expr {max($x, 0.0)}] [expr {$arm_y + $half}]]
+    }
+
     # CF
     lassign [lindex [metal $finger {port A}] 1] fx1 fy1 - fy2
     set y [expr {($fy1 + $fy2) / 2.0}]
@@ -491,9 +561,7 @@ proc cny::build {} {
         lappend ports $net [stub [expr {$sign * $node_x}] [expr {$bus_y - $h - 0.6}]]
     }
     lappend ports VM [stub $x_tap [expr {$vm_gap - 0.2}]]
-    set rect [lindex [metal $reset {track below R_B}] 1]
-    lassign [matched::mid $rect] x
-    lappend ports R_B [stub $x [tap $x $rect]]
+    lappend ports R_B [stub $rb_x $rb_y]
     foreach net {G_EN SY_EN A_EN} {
         lappend ports $net [stub [dict get $control_x $net] [expr {$bottom + 0.4}]]
     }

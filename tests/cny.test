@@ -69,9 +69,16 @@ test cny-switch {S_Y is one nfet of 3 um between VR and VG} -body {
     set found
 } -result {{VG VR} 3}
 
-test cny-linear {ten MPM of 5 um on VM in the VREF well} -body {
-    llength [lsearch -all -regexp [helpers::device_lines $netlist] \
-        {^X\S+ VM VDDA VM VREF sky130_fd_pr__pfet_01v8 .* w=5 l=0.15}]
-} -result 10
+# Sign-off's LVS drops shorted dummies, so it does not count the p+ devices
+# on VM. The layout must hold as many as the schematic.
+test cny-linear {as many MPM of 5 um on VM in the VREF well as the schematic} -body {
+    set channel [open [file join [file dirname [info script]] .. build xschem cny.spice]]
+    set schematic [read $channel]
+    close $channel
+    set drawn [llength [lsearch -all -regexp [helpers::device_lines $netlist] \
+        {^X\S+ VM VDDA VM VREF sky130_fd_pr__pfet_01v8 .* w=5 l=0.15}]]
+    set wanted [regexp -all -line {^XMPM\d+ VM VDDA VM VREF sky130_fd_pr__pfet_01v8 L=0.15 W=5 } $schematic]
+    list [expr {$wanted > 0}] [expr {$drawn - $wanted}]
+} -result {1 0}
 
 cleanupTests
