@@ -5,8 +5,8 @@ namespace eval cny {
     variable dir build/mag
     variable length 0.15
     # CF is the finger length of the capacitor that stands in for MGD's
-    # channel on VR. Two fingers of 4.5 um face over 4.36 um, about 1.0 fF
-    # at 0.23 fF/um.
+    # channel on VR. It was set on the extracted cell at tt, where 2 fingers
+    # of 5.7 um add about 2.0 fF to VR with their spine and link.
     variable widths {
         MR 0.42 MRD 0.42 MRT 0.42
         MSY 3 MSYR 1.5 MSYG 1.5
@@ -15,7 +15,7 @@ namespace eval cny {
         MSM 0.42 MOV 3
         MPR 5.5 MPG 5.5 MPM 5
         INVN 0.5 INVP 1
-        CF 4.5
+        CF 5.7
     }
     variable counts {MPR 2 MPG 2 MPM 11}
     variable unit 4.5

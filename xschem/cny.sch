@@ -13,10 +13,10 @@ C {devices/lab_pin.sym} 200 -120 0 1 {name=lCGVSS030 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -150 0 0 {name=CDUM model=cap_mim_m3_1 W=4.5 L=4.5 MF=62 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -180 0 1 {name=lCDUMVSS0-30 lab=VSS}
 C {devices/lab_pin.sym} 400 -120 0 1 {name=lCDUMVSS030 lab=VSS}
-C {devices/capa.sym} 600 -150 0 0 {name=CF value=1.0f m=1 fingers=2 length=4.5 width=0.14 space=0.14 spice_ignore=true}
+C {devices/capa.sym} 600 -150 0 0 {name=CF value=2.0f m=1 fingers=2 length=5.7 width=0.14 space=0.14 spice_ignore=true}
 C {devices/lab_pin.sym} 600 -180 0 1 {name=lCFVR0-30 lab=VR}
 C {devices/lab_pin.sym} 600 -120 0 1 {name=lCFVSS030 lab=VSS}
-T {CF is the finger capacitor of the layout (matched::finger_cap, 2 fingers of 4.5 um at 0.14 um).
+T {CF is the finger capacitor of the layout (matched::finger_cap, 2 fingers of 5.7 um at 0.14 um).
 It is metal only, so it is left out of the netlist and takes its value from extraction.} 660 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MR
 L=0.15
