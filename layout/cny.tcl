@@ -60,39 +60,8 @@ proc cny::count {device} {
 }
 
 # ASSEMBLY
-proc cny::place {result x y} {
-    box values [matched::iu $x] [matched::iu $y] [matched::iu $x] [matched::iu $y]
-    getcell [dict get $result cell] child 0 0
-    return [dict merge $result [dict create offset [list $x $y]]]
-}
-
-proc cny::to_top {placed rect} {
-    lassign [dict get $placed offset] dx dy
-    return [matched::shift $rect $dx $dy]
-}
-
-# The metal that a reference names in a placed cell, as {layer rect} in the
-# top cell: {port NET} or {track SIDE NET}.
-proc cny::metal {placed reference} {
-    lassign $reference kind a b
-    if {$kind eq "port"} {
-        lassign [dict get $placed ports $a] layer rect
-        return [list $layer [to_top $placed $rect]]
-    }
-    set y [dict get $placed levels $a,$b]
-    foreach rect [dict get $placed straps $b] {
-        lassign [matched::mid $rect] - ry
-        if {abs($ry - $y) < 0.001} {
-            return [list metal2 [to_top $placed $rect]]
-        }
-    }
-    error "cny: no track $a $b"
-}
-
-proc cny::line {x y1 y2} {
-    variable metal3_width
-    set h [expr {$metal3_width / 2.0}]
-    matched::rect metal3 [list [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]]
+foreach {name target} {place place_result to_top to_top metal placed_metal line metal3_line} {
+    interp alias {} cny::$name {} matched::$target
 }
 
 # A metal3 line at x over every metal it reaches and over the span given.

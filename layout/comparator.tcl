@@ -9,52 +9,8 @@ namespace eval comparator {
 }
 
 # ASSEMBLY
-# A placed cell is its generator's result with the offset of its origin
-# and, where flipped upside down about its own middle, flip 1.
-proc comparator::place {result x y {flip 0}} {
-    box values [matched::iu $x] [matched::iu $y] [matched::iu $x] [matched::iu $y]
-    set instance [getcell [dict get $result cell] child 0 0]
-    if {$flip} {
-        select cell $instance
-        upsidedown
-        select clear
-    }
-    return [dict merge $result [dict create offset [list $x $y] flip $flip]]
-}
-
-proc comparator::to_top {placed rect} {
-    lassign [dict get $placed offset] dx dy
-    lassign $rect x1 y1 x2 y2
-    if {[dict get $placed flip]} {
-        lassign [dict get $placed bbox] - by1 - by2
-        set y1 [expr {$by1 + $by2 - $y1}]
-        set y2 [expr {$by1 + $by2 - $y2}]
-    }
-    return [list [expr {$x1 + $dx}] [expr {min($y1, $y2) + $dy}] [expr {$x2 + $dx}] [expr {max($y1, $y2) + $dy}]]
-}
-
-# The metal of a placed cell that a reference names, as {layer rect} in the
-# top cell: {port NET} for a port, {track SIDE NET} for a row's track.
-proc comparator::metal {placed reference} {
-    lassign $reference kind a b
-    if {$kind eq "port"} {
-        lassign [dict get $placed ports $a] layer rect
-        return [list $layer [to_top $placed $rect]]
-    }
-    set y [dict get $placed levels $a,$b]
-    foreach rect [dict get $placed straps $b] {
-        lassign [matched::mid $rect] - ry
-        if {abs($ry - $y) < 0.001} {
-            return [list metal2 [to_top $placed $rect]]
-        }
-    }
-    error "comparator: no track $a $b"
-}
-
-proc comparator::line {x y1 y2} {
-    variable metal3_width
-    set h [expr {$metal3_width / 2.0}]
-    matched::rect metal3 [list [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]]
+foreach {name target} {place place_result to_top to_top metal placed_metal line metal3_line} {
+    interp alias {} comparator::$name {} matched::$target
 }
 
 # A metal3 line at x from the first to the last of the metals it reaches,

@@ -57,8 +57,8 @@ test cny-r-step "c_r_level_lsb agrees within 30 % with R's drain charge and the 
     list [handcheck::within $printed $hand 0.3] [handcheck::within [expr {-$printed}] $hand 0.3]
 } -result {1 0}
 
-test cny-coupling-step "5 fF from VR to VG moves level 2 by the hand value within 20 %" -body {
-    set moved [expr {([lindex [handcheck::figure $coupled v_minus_mv] 1] - [lindex $levels 1]) * 1e-3 / ($vref / 1024.0)}]
+test cny-coupling-step "5 fF from VR to VG moves level 2 on C_G by the hand value within 20 %" -body {
+    set moved [expr {([lindex [handcheck::figure $coupled v_minus_mv] 1] - [lindex $levels 1]) * 1e-3 / $gain / ($vref / 1024.0)}]
     set hand [handcheck::coupling_step 5e-15 $capacitance_vr $vref]
     list [handcheck::within [expr {-$moved}] $hand 0.2] [handcheck::within $moved $hand 0.2] [handcheck::within [expr {-$moved}] [expr {2 * $hand}] 0.2]
 } -result {1 0 0}

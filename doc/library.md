@@ -172,7 +172,7 @@ In both shapes the two nets' wiring differs by 0.08 fF. That is 0.05 % of the wi
 
 We recommend shape (a). It takes 10 % less area and its wiring is 23 % lower, because each net of (b) has a spine of 106 um against 20 um in (a) and ten bars that cross a channel against two. Shape (b) suits a tall floorplan at that cost.
 
-These figures come from Magic on the working tree of commit 8783699, with the library of this section added. The maps were drawn by `matched::plate_array -width 4.5 -length 4.5`, extracted with `helpers::extracted_netlist NAME DIR 1` (wiring capacitors down to cthresh 0), checked with `helpers::drc_count` and written with `gds write`. The GDS was checked with `klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc -rd input=NAME.gds -rd report=NAME.xml`, and with sky130A_mr.drc and `-rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1` as signoff runs it.
+These figures come from Magic at commit 5ae4ccb, where this generator was added. The maps were drawn by `matched::plate_array -width 4.5 -length 4.5`, extracted with `helpers::extracted_netlist NAME DIR 1` (wiring capacitors down to cthresh 0), checked with `helpers::drc_count` and written with `gds write`. The GDS was checked with `klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc -rd input=NAME.gds -rd report=NAME.xml`, and with sky130A_mr.drc and `-rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1` as signoff runs it.
 
 tests/plate_array.test draws shape (a) once. It must be clean in Magic's full DRC and extract to 50 units on each top net over BOTTOM, 62 dummies with both plates on BOTTOM and the ports G, R and BOTTOM. The two top nets must couple by less than 0.1 fF, and their wiring to BOTTOM must agree within 3 %. tests/arguments.test refuses a row that mixes groups, a third group, a dummy row in the core and a map that is not common-centroid, whose message must not offer -off_centroid.
 
