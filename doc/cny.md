@@ -28,7 +28,7 @@ A bit cycle of 93.75 ns has Reset, Regeneration and Comparison, each one clock o
 
 ## Devices
 
-All devices are at L 0.15 um and one finger. Every diffusion on one node has a twin of the same device and width on the other node, shorted and without a channel path, so that C_PR equals C_PG at equal voltages at every corner without a path that leaks at 125 C.
+All devices are at L 0.15 um and one finger. Every diffusion on one node has a twin on the other, a shorted device of the same kind whose two diffusions together match the one it copies (MGT of W 1 um for MG's drain of W 2 um, MAT of W 4 um for MA's drain of W 8 um), so that C_PR equals C_PG at equal voltages at every corner without a path that leaks at 125 C.
 
 | device | model | W (um) | drain | gate | source | body | role |
 |---|---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ All devices are at L 0.15 um and one finger. Every diffusion on one node has a t
 | MSY | nfet_01v8 | 3 | VR | SY_EN | VG | VSS | S_Y |
 | MSYR, MSYG | nfet_01v8 | 1.5 each | VR, VG | SYB | VR, VG | VSS | S_Y's dummy, half on each node |
 | MG | nfet_01v8 | 2 | VG | G_EN | VSS | VSS | G |
-| MGD | nfet_01v8 | 1 | VG | GB | VG | VSS | G's dummy, which takes G's charge on VG |
+| MGD | nfet_01v8 | 1 | VG | GB | VG | VSS | G's dummy, half G's width, because G opens with both sides at 0 V and leaves half its charge on VG |
 | MGT, MGDT | nfet_01v8 | 1 each | VR | VSS | VR | VSS | twins of MG's drain and of MGD on VR |
 | CF | matched::finger_cap | 2 fingers of 5.7 um | VR | | VSS | | stands in on VR for the channel of MGD, which is on during every sharing |
 | MA | nfet_01v8 | 8 | VG | A_EN | VM | VSS | A, the width of the comparator bench's A |
@@ -55,7 +55,7 @@ All devices are at L 0.15 um and one finger. Every diffusion on one node has a t
 
 - **Shorted twins.** A twin holds the junction of the device it copies and its gate in the same state during a sharing, but no channel path. MRD and MR put two p+ drains on VR, and MRT puts two on VG.
 - **p+ on VREF.** At each sharing VR starts high and VG starts at 0 V, and an n+ junction gives less charge per volt under more reverse bias. A p+ diffusion in an nwell on VREF does the opposite, so MPR and MPG cancel most of the first level's error. They are drawn as shorted pfet_01v8 with the gate on VDDA, because bare p+ extracts to no junction (design review, R35).
-- **CF.** MGD is on during every sharing, and its channel adds about 1.3 fF to VG. An on twin on VR would turn off near the top of VR's range at the first level, at a voltage that moves with VDDA, so MGDT is off and a metal capacitor takes the channel's place. Its length was set on the extracted cell at tt.
+- **CF.** MGD is on during every sharing, and its channel adds about 1.3 fF to VG (Cox W L). An on twin on VR would turn off near the top of VR's range at the first level, at a voltage that moves with VDDA, so MGDT is off and a metal capacitor takes the channel's place. Its length was set on the extracted cell at tt.
 - **A's dummy on VM, MSM and MPM.** With A's dummy on VG, VG carried 8 um of on channel that VR could not copy over its range. With the dummy on VM, VG and VR carry no large on channel. A opens while both sides are held, and the dummy releases its charge into the joined node when A closes, so the two channels cancel except for a part that is linear in the level. The n+ on VM (A's source and the dummy's two diffusions) then makes the charge drawn from C_G depend on the level, and MPM, 55 um of p+ on VREF, cancels most of that dependence. The price is a larger C_P, so a_Y is about 0.948 at tt.
 - **MOV.** MSM leaves a fixed charge on VM as it opens, which shifts every level by about the same amount. The overlap of MOV's gate, which rises as MSM opens, returns most of it.
 
