@@ -59,6 +59,14 @@ test cny-coupling {VR and VG couple by less than 0.15 fF, half of the row's limi
     expr {$c > 0.0 && $c < 0.15}
 } -result 1
 
+# With R_B's stub bare beside VR's line (0.078 fF) the C_R level read 0.152
+# LSB at ff_hot_low against its row of 0.15, and 0.110 with the stub
+# shielded.
+test cny-r-b-coupling {R_B reaches VR by less than 0.03 fF of wiring} -body {
+    set c [coupling $netlist R_B VR]
+    expr {$c > 0.0 && $c < 0.03}
+} -result 1
+
 test cny-switch {S_Y is one nfet of 3 um between VR and VG} -body {
     set found {}
     foreach line [helpers::device_lines $netlist] {

@@ -129,7 +129,7 @@ Each crossing corner was run once outside CI with `signoff sim signoff/sar_adc_c
 | ss_fast_passives | 0.095 | 0.0016 | 0.177 (level 3) | 0.129 |
 | ff_slow_passives | 0.071 | 0.0000 | 0.228 (level 2) | 0.129 |
 
-The C_R level, the settling and the coupling hold at every crossing. The halving row of 0.09 is missed at all four, as at ss_hot and ff_cold.
+The C_R level, the settling and the coupling hold at every crossing. The halving row of 0.09 is missed at all four, as at ss_hot and ff_cold. The first crossing run, at commit 8c30b8b, read c_r_level_lsb 0.152 at ff_hot_low, over its row: R_B's port stub then ran bare beside VR's line and coupled 0.078 fF into VR. The stub now runs between VSS lines, and tests/cny.test holds the R_B to VR wiring under 0.03 fF.
 
 ## Second calculations
 
