@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval cny {
-    namespace import ::waveform::value_at ::waveform::crossings
+    namespace import ::waveform::crossings
     variable columns {time v(vr) v(vg) v(vm) v(vref) v(vdda) v(r_b) v(g_en) v(sy_en) v(a_en) v(clk)}
     variable cycles 10
     variable codes 1024       ;# one LSB is V(VREF) over this
@@ -38,7 +38,7 @@ proc cny::before {waveform name t} {
 
 proc cny::lsb {waveform t} {
     variable codes
-    set reference [value_at $waveform v(vref) $t]
+    set reference [before $waveform v(vref) $t]
     if {$reference <= 0} {
         error "V(VREF) is [format %.4f $reference] V at [format %.3f [expr {$t * 1e9}]] ns"
     }

@@ -1,6 +1,8 @@
 # Hand calculations that the primitives' benches are held against, and a
 # plain ngspice run of a bench deck on a netlist of our choosing.
 
+source [file join [file dirname [info script]] waveform.tcl]
+
 namespace eval handcheck {}
 
 # FIGURES
@@ -168,36 +170,18 @@ proc handcheck::coupling_step {coupling capacitance vref} {
 # with A closed hold the charge that VG held at VG1 with A open, over VG1,
 # and the capacitance of VR.
 proc handcheck::gain_by_charge {path vg1} {
-    set channel [open $path]
-    set header [gets $channel]
-    set rows [split [string trim [read $channel]] \n]
-    close $channel
-    if {$header ne "time v(vg_open) q_open q_vr v(vg_closed) q_closed" && [join $header] ne "time v(vg_open) q_open q_vr v(vg_closed) q_closed"} {
-        error "$path: unexpected columns '$header'"
-    }
-    if {[llength $rows] < 2} {
-        error "$path: fewer than two time points"
-    }
-    foreach row $rows {
-        if {[llength $row] != 6 || ![string is double -strict [lindex $row 5]]} {
-            error "$path: garbled row '$row'"
-        }
-    }
-    lassign [lindex $rows end] - level held charge_vr
+    set waveform [waveform::read_waveform $path {time v(vg_open) q_open q_vr v(vg_closed) q_closed} true]
+    set level [lindex [dict get $waveform v(vg_open)] end]
     if {abs($level - $vg1) > 1e-6} {
         error "$path: VG ends at $level V, not at VG1 = $vg1 V"
     }
-    set previous ""
-    foreach row $rows {
-        lassign $row - - - - v q
-        if {$previous ne "" && [lindex $previous 1] < $held && $q >= $held} {
-            lassign $previous v0 q0
-            set shared [expr {$v0 + ($held - $q0) * ($v - $v0) / ($q - $q0)}]
-            return [list [expr {$shared / $vg1}] [expr {$charge_vr / $vg1}]]
-        }
-        set previous [list $v $q]
+    set held [lindex [dict get $waveform q_open] end]
+    set taken [waveform::crossings $waveform q_closed $held rise]
+    if {[llength $taken] == 0} {
+        error "$path: the closed copy never takes [format %.4g $held] C"
     }
-    error "$path: the closed copy never takes [format %.4g $held] C"
+    set shared [waveform::value_at $waveform v(vg_closed) [lindex $taken 0]]
+    return [list [expr {$shared / $vg1}] [expr {[lindex [dict get $waveform q_vr] end] / $vg1}]]
 }
 
 # RUNS

@@ -89,6 +89,6 @@ test cny-gain-by-charge-never "a closed copy that never takes the open copy's ch
 test cny-gain-by-charge-garbled "a garbled charge file fails" -body {
     set path [bench_helpers::write garbled_charge.txt "time v(vg_open) q_open q_vr v(vg_closed) q_closed\n0 0 0 0 0 0\n1e-6 0.6 1e-12 1e-12 0.6 x\n"]
     handcheck::gain_by_charge $path 0.6
-} -returnCodes error -match glob -result {*garbled row*}
+} -returnCodes error -match glob -result {*garbled_charge.txt: garbled line 3: *}
 
 tcltest::cleanupTests
