@@ -60,34 +60,8 @@ proc cny::count {device} {
 }
 
 # ASSEMBLY
-foreach {name target} {place place_result to_top to_top metal placed_metal line metal3_line} {
+foreach {name target} {place place_result to_top to_top metal placed_metal line metal3_line connect connect_line} {
     interp alias {} cny::$name {} matched::$target
-}
-
-# A metal3 line at x over every metal it reaches and over the span given.
-# A metal2 strap is reached by via2 and run on to x where it ends short, a
-# metal3 port by the line itself. Returns the line's span.
-proc cny::connect {x targets {span {}}} {
-    set ys $span
-    foreach {placed reference} $targets {
-        lassign [metal $placed $reference] layer rect
-        lassign $rect x1 y1 x2 y2
-        set y [expr {($y1 + $y2) / 2.0}]
-        lappend ys $y
-        if {$layer eq "metal2"} {
-            if {$x < $x1 + 0.2 || $x > $x2 - 0.2} {
-                set end [expr {$x < $x1 ? $x1 : $x2}]
-                matched::rect metal2 [list [expr {min($end, $x) - 0.2}] $y1 [expr {max($end, $x) + 0.2}] $y2]
-            }
-            matched::via2_landing_at $x $y
-        } elseif {$layer ne "metal3"} {
-            error "cny: cannot reach $layer"
-        }
-    }
-    set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
-    line $x $y1 $y2
-    return [list $y1 $y2]
 }
 
 # Metal3 up to metal5 at one point, under a metal5 shape drawn apart.

@@ -3,52 +3,12 @@ package require matched
 
 namespace eval comparator {
     variable dir build/mag
-    variable track_height 0.32
-    variable via2_pad 0.4
     variable metal3_width 0.4
 }
 
 # ASSEMBLY
-foreach {name target} {place place_result to_top to_top metal placed_metal line metal3_line} {
+foreach {name target} {place place_result to_top to_top metal placed_metal line metal3_line connect connect_line} {
     interp alias {} comparator::$name {} matched::$target
-}
-
-# A metal3 line at x from the first to the last of the metals it reaches,
-# over at least the span given. Each metal is reached by via2, from metal1
-# through via1 and a metal2 pad, and a metal2 that ends short of x is run
-# on to it. Returns the line's span.
-proc comparator::connect {x targets {span {}}} {
-    variable track_height
-    set ys $span
-    foreach {placed reference} $targets {
-        lassign [metal $placed $reference] layer rect
-        lassign $rect x1 y1 x2 y2
-        set y [expr {($y1 + $y2) / 2.0}]
-        lappend ys $y
-        set h [expr {$track_height / 2.0}]
-        if {$layer eq "metal2"} {
-            if {$x < $x1 + 0.2 || $x > $x2 - 0.2} {
-                set end [expr {$x < $x1 ? $x1 : $x2}]
-                matched::rect metal2 [list [expr {min($end, $x) - 0.2}] $y1 [expr {max($end, $x) + 0.2}] $y2]
-            }
-        } elseif {$layer eq "metal1"} {
-            set inside [expr {$x >= $x1 + 0.5 && $x <= $x2 - 0.5}]
-            if {$inside} {
-                set xp [expr {$x + 0.42 <= $x2 - 0.2 ? $x + 0.42 : $x - 0.42}]
-            } else {
-                set xp [expr {$x < $x1 ? $x1 + 0.2 : $x2 - 0.2}]
-            }
-            matched::via1_at $xp $y
-            matched::rect metal2 [list [expr {min($xp, $x) - 0.2}] [expr {$y - $h}] [expr {max($xp, $x) + 0.2}] [expr {$y + $h}]]
-        } else {
-            error "comparator: cannot reach $layer"
-        }
-        matched::via2_landing_at $x $y
-    }
-    set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
-    line $x $y1 $y2
-    return [list $y1 $y2]
 }
 
 proc comparator::name {net x y} {

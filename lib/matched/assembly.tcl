@@ -46,3 +46,44 @@ proc matched::metal3_line {x y1 y2 {width 0.4}} {
     set h [expr {$width / 2.0}]
     rect metal3 [list [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]]
 }
+
+# A metal3 line at x from the first to the last of the metals it reaches,
+# over at least the span given. A metal3 port is reached by the line
+# itself, a metal2 strap by via2 with the strap run on to x where it ends
+# short, a metal1 one through via1 and a metal2 pad as wide as track. Returns
+# the line's span.
+proc matched::connect_line {x targets {span {}} {track 0.32}} {
+    set ys $span
+    foreach {placed reference} $targets {
+        lassign [placed_metal $placed $reference] layer rect
+        lassign $rect x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        lappend ys $y
+        set h [expr {$track / 2.0}]
+        if {$layer eq "metal2"} {
+            if {$x < $x1 + 0.2 || $x > $x2 - 0.2} {
+                set end [expr {$x < $x1 ? $x1 : $x2}]
+                rect metal2 [list [expr {min($end, $x) - 0.2}] $y1 [expr {max($end, $x) + 0.2}] $y2]
+            }
+        } elseif {$layer eq "metal1"} {
+            set inside [expr {$x >= $x1 + 0.5 && $x <= $x2 - 0.5}]
+            if {$inside} {
+                set xp [expr {$x + 0.42 <= $x2 - 0.2 ? $x + 0.42 : $x - 0.42}]
+            } else {
+                set xp [expr {$x < $x1 ? $x1 + 0.2 : $x2 - 0.2}]
+            }
+            via1_at $xp $y
+            rect metal2 [list [expr {min($xp, $x) - 0.2}] [expr {$y - $h}] [expr {max($xp, $x) + 0.2}] [expr {$y + $h}]]
+        } elseif {$layer eq "metal3"} {
+            continue
+        } else {
+            error "matched::connect_line: cannot reach $layer"
+        }
+        via2_landing_at $x $y
+    }
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    metal3_line $x $y1 $y2
+    return [list $y1 $y2]
+}
+
