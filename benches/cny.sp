@@ -27,8 +27,9 @@ vsyen sy_en 0 pulse(0 {vdd} {TT} 0.2n 0.2n {H-2.4n} {P})
 vclk clk 0 pulse(0 {vdd} {TT+1.5*H} 0.1n 0.1n {H/2-0.1n} {P})
 
 * V+
-* V+ sits on each level until CLK rises, so that V- is read as at a
-* threshold, and then steps 20 mV up 0.5 ns later in odd and down in even cycles, so that
+* V+ takes each cycle's value in the middle of Reset and sits on
+* AY*VREFV/2^i, above each level by (AY - a_Y)*VREFV/2^i, until CLK rises.
+* 0.5 ns later it steps 20 mV up in odd and down in even cycles, so that
 * every decision is made and they alternate between OUTP and OUTN.
 vlevel inp kick pwl(0 {L1}
 + {TT+P-H/2} {L1} {TT+P-H/2+0.1n} {L2} {TT+2*P-H/2} {L2} {TT+2*P-H/2+0.1n} {L3}

@@ -126,7 +126,7 @@ The design review left the comparator offset against common mode open, because t
 Findings on the comparator
 ==========================
 
-The findings below come from the later reviews and probes of the plan that bear on the comparator. The comparator bench (benches/comparator.sp, doc/comparator.md) now runs the extracted cell with the ADC's loads and clock, and each row says what it shows. The figures come from ``signoff run signoff/sar_adc.toml`` at commit f0f864c (tt, ss_hot, ff_cold and 20 samples at tt) and from ``signoff sim signoff/sar_adc_crossings.toml comparator --corner NAME --samples 0`` on the same layout.
+The findings below come from the later reviews and probes of the plan that bear on the comparator. The comparator bench (benches/comparator.sp, doc/comparator.md) now runs the extracted cell with the ADC's clock and with C_G through A and its dummy on INN, and each row says what it shows. The figures come from ``signoff run signoff/sar_adc.toml`` at commit f0f864c (tt, ss_hot, ff_cold and 20 samples at tt) and from ``signoff sim signoff/sar_adc_crossings.toml comparator --corner NAME --samples 0`` on the same layout.
 
 .. list-table:: Table 3. Findings on the comparator
    :header-rows: 1
@@ -143,7 +143,7 @@ The findings below come from the later reviews and probes of the plan that bear 
      - An offset span of 0.26 LSB nominal and 0.38 LSB in a sample, a kickback change of 0.35 LSB, halving at bit 1 and CNX mismatch add to more than 0.75 LSB.
      - serious
      - A DNL budget, in which the comparator's span with the real loads and clock, kickback included, takes 0.25 LSB (0.29 mV) in every sample; Cu of 4.5 um.
-     - The rows comparator_offset_span (0.2 mV) and comparator_offset_span_mc (0.29 mV in each of 20 samples) hold: 0.060, 0.116 and 0.107 mV at tt, ss_hot and ff_cold, at most 0.109 mV over the samples. The DNL rows themselves wait for the linearity bench.
+     - The rows comparator_offset_span (0.2 mV) and comparator_offset_span_mc (0.29 mV in each of 20 samples) hold: 0.060, 0.116 and 0.107 mV at tt, ss_hot and ff_cold, at most 0.109 mV over the samples. They hold for the comparator alone, without VM's other devices in CNY (doc/comparator.md, Bench). The DNL rows themselves wait for the linearity bench.
    * - R16
      - A pMOS input pair cannot conduct at the slow, cold crossing.
      - At ss, 1.62 V, −40 C and 0.6 V on the gates a pfet_01v8 of L 0.25 um or more carries under 1 uA with its source at VDDA.

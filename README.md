@@ -1,6 +1,6 @@
 # VOLCAN matched-structure library and split-threshold SAR ADC
 
-We build `matched`, a Tcl layout library of matched structures for Magic on SKY130, and prove it with a 10-bit split-threshold SAR ADC (220 kS/s, V_REF 1.2 V, supplies of 1.62 to 1.98 V, −40 to 125 C). The library draws the unit MIM capacitor, common-centroid capacitor arrays with a dummy ring (routed through channels or by met2 tracks under the units), binary-weighted common-centroid maps, pairs of capacitors on one bottom plate with shielded top plates, metal finger capacitors, tap guard rings, matched MOS pairs, the current mirror and the transmission gate. Each primitive has a sign-off instance, and benches measure the capacitor ratio, the weights of a 6-bit binary array, the finger capacitor's value, the switch's on-resistance, the pair's offset and the mirror's ratio on the extracted layouts (doc/library.md holds the datasheet). Of the ADC, the comparator and CNY are drawn from the library. The comparator's bench measures its offset against common mode, decision time, energy, noise and input charge with the ADC's loads and clock (doc/comparator.md). CNY's bench runs its ten levels into the extracted comparator and measures the C_R level, the settling, the halving and the coupling of its two nodes (doc/cny.md). The other blocks follow.
+We build `matched`, a Tcl layout library of matched structures for Magic on SKY130, and prove it with a 10-bit split-threshold SAR ADC (220 kS/s, V_REF 1.2 V, supplies of 1.62 to 1.98 V, −40 to 125 C). The library draws the unit MIM capacitor, common-centroid capacitor arrays with a dummy ring (routed through channels or by met2 tracks under the units), binary-weighted common-centroid maps, pairs of capacitors on one bottom plate with shielded top plates, metal finger capacitors, tap guard rings, matched MOS pairs, the current mirror and the transmission gate. Each primitive has a sign-off instance, and benches measure the capacitor ratio, the weights of a 6-bit binary array, the finger capacitor's value, the switch's on-resistance, the pair's offset and the mirror's ratio on the extracted layouts (doc/library.md holds the datasheet). Of the ADC, the comparator and CNY are drawn from the library. The comparator's bench measures its offset against common mode, decision time, energy, noise and input charge with the ADC's clock and with C_G through A on INN (doc/comparator.md). CNY's bench runs its ten levels into the extracted comparator and measures the C_R level, the settling, the halving and the coupling of its two nodes (doc/cny.md). The other blocks follow.
 
 The behavioural model in `model/` recomputes the switching energy of the split-threshold scheme (doc/energy_study.md) and holds the measurement code that turns bench data into DNL, INL, halving error, SINAD, SFDR and ENOB (doc/measurement.md).
 

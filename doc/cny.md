@@ -79,7 +79,7 @@ The area is a first placement: the rows use only about 27 um of the array's 153 
 
 ## Bench
 
-benches/cny.sp runs the extracted cny and the extracted comparator. The controls come from sources at 32 MHz with the timing above, tracking lasts 3.4 us from VR at one LSB, and ten bit cycles follow. CLK is high in the second half of each Comparison. V+ sits exactly on each expected level until CLK rises, so that V− is read as at a threshold, and 0.5 ns later it steps 20 mV up in odd cycles and down in even ones, so every decision is made and they alternate between OUTP and OUTN. benches/cny.tcl reads the waveform and the extracted netlist.
+benches/cny.sp runs the extracted cny and the extracted comparator. The controls come from sources at 32 MHz with the timing above, tracking lasts 3.4 us from VR at one LSB, and ten bit cycles follow. CLK is high in the second half of each Comparison. V+ takes each cycle's value in the middle of Reset and sits on 0.985·V_REF/2^i, above each level by (0.985 − a_Y)·V_REF/2^i, until CLK rises. 0.5 ns later it steps 20 mV up in odd cycles and down in even ones, so every decision is made and they alternate between OUTP and OUTN. benches/cny.tcl reads the waveform and the extracted netlist.
 
 A node is read at the last time point before its control leaves the rail by 0.1 % of VDDA, because a fast edge moves VM and the nodes within picoseconds.
 
@@ -159,7 +159,7 @@ Under the older set the block would not hold: 13 of the 20 samples miss the Mont
 
 ## What is not met
 
-- **halving_block_lsb at every corner but tt.** The row of 0.09 LSB is missed at ss_hot (0.139), ff_cold (0.298) and the four crossings (0.116 to 0.228). It is on the pending list as `sar_adc:spec:cny_halving`, and for the crossings as `sar_adc_crossings:spec:cny_halving`. Two terms remain.
+- **halving_block_lsb at every corner but tt.** The row of 0.09 LSB is missed at ss_hot (0.139), ff_cold (0.298) and the four crossings (0.116 to 0.228). At ff_cold this is also over the specification's halving row of 0.25 LSB, which fails there with mismatch too. It is on the pending list as `sar_adc:spec:cny_halving`, and for the crossings as `sar_adc_crossings:spec:cny_halving`. Two terms remain.
   - At ff_cold and ff_slow_passives level 2 stands 0.15 to 0.25 LSB above its neighbours. The comparator holds its common source CS one source-gate voltage above the lower input with a standing 3 uA, and CS still rises when CLK fires, most at the high levels. VM follows it through the pair's gate, so V−(1) is read low and gain_y with it. In a schematic probe of CNY, with the two keep-alive devices of the extracted comparator made three times wider (9 uA), the level-2 error at ff_cold went from 0.22 to −0.04 LSB. That change belongs to the comparator, with its rows and its energy, and is not made here.
   - At the slow corners levels 1 to 3 stand 0.10 to 0.14 LSB low. The n+ junctions and the p+ against them do not cancel at every corner, because the p+ is steepest near V_REF and the n+ near 0 V.
 - **Attempts.** Each was a schematic probe with the extracted comparator at tt, ss_hot and ff_cold, except the last.
@@ -167,4 +167,4 @@ Under the older set the block would not hold: 13 of the 20 samples miss the Mont
   2. A opening 10 ns before G, its dummy mostly on VG (6.8 um against 1.2 um on VM), VM floating, p+ on VR and VG and twins with their gates on VDDA: 0.23 LSB at tt, 0.36 at ss_hot, 0.41 at ff_cold. VM's charge after A opened changed from corner to corner by about 0.3 LSB, and the twins on VR turned off near the top of VR's range at ss_hot.
   3. The design above (MSM, A's dummy on VM, MPM, MOV, off twins and CF): 0.09 to 0.2 LSB in the schematic, and after sizing on the extracted cell 0.055 at tt, 0.139 at ss_hot and 0.298 at ff_cold. More p+ on VM (up to 18 devices) or on VR and VG moved the error between levels and corners without lowering the largest below 0.23 LSB.
 - **Area.** 14,874 um2 with the rows under the array, three times the array. The stretch row on area belongs to sar_adc.
-- **The comparator bench's loads.** The comparator bench still loads INN with C_G through A and its dummy only. In CNY, VM also carries MSM, MOV and MPM. gain_y of 0.948 at tt puts C_P near 120 fF, against about 29 fF from the comparator bench's c_in_ff, and the comparator's offset rows have not seen that load.
+- **The comparator bench's loads.** The comparator bench still loads INN with C_G through A and its dummy only. In CNY, VM also carries MSM, MOV and MPM. gain_y of 0.948 at tt puts C_P near 120 fF, against about 29 fF from the comparator bench's c_in_ff. The comparator's offset rows hold for the comparator alone (doc/comparator.md, Bench).

@@ -98,7 +98,7 @@ The tail's switch was first on the drain side, between the mirror and CS. The mi
 
 ## Bench
 
-benches/comparator.sp runs the extracted comparator with the ADC's loads and clock at 32 MHz. INP floats on 22.1 pF of kit MIM units (511 of capm 4.5 um) as the CNX top plate does, and the search moves its bottom plate. INN is reached from C_G (50 units, 2.16 pF at tt) through A, an nfet_01v8 of W 8 um and L 0.15 um with a same-size complementary dummy on INN, which CNY is to use. A is open only during Regeneration, C_G takes the level during Regeneration as S_Y would give it, and G discharges C_G during Reset. IBIAS comes from a 2 uA source. The post script benches/comparator.tcl reads the waveform that the deck writes and prints the figures.
+benches/comparator.sp runs the extracted comparator at 32 MHz with the ADC's clock, and with C_G through A and its dummy on INN. INP floats on 22.1 pF of kit MIM units (511 of capm 4.5 um) as the CNX top plate does, and the search moves its bottom plate. C_G is 50 units (2.16 pF at tt), and A is an nfet_01v8 of W 8 um and L 0.15 um with a same-size complementary dummy on INN, as in CNY. A is open only during Regeneration, C_G takes the level during Regeneration as S_Y would give it, and G discharges C_G during Reset. IBIAS comes from a 2 uA source. VM's other devices in CNY (MSM, MOV and MPM) are not in this bench, so the offset rows hold for the comparator alone. With the extracted CNY on INN the span fails the 0.2 mV row at ff_cold, in a run that is not among our benches. The post script benches/comparator.tcl reads the waveform that the deck writes and prints the figures.
 
 Cycles 0 to 101 are six blocks of 17 bit cycles, one for each common mode (0.6, 0.3, 0.15, 0.075, 0.02 and 0 V). INP is sampled in cycle 0, and after each decision of cycles 1 to 14 the bottom plate moves by a step that starts at 16 mV and halves every cycle, down while OUTP is high. Cycles 15 and 16 put the input 0.117 mV above and below the threshold found. The last 16 cycles alternate a decision at 0.6 V or 0 V with a closure of A onto a level of 0.6, 0.3, 0.15 or 0.075 V.
 
